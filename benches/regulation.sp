@@ -1,0 +1,49 @@
+* Olaboost whole circuit in regulation
+.include cells/olaboost.spice
+
+* supplies and references through source impedances
+VDD vdd 0 {vdd}
+VREF vrefs 0 {vref}
+Rref vrefs vref 1k
+Cref vref 0 1p
+
+* 1 MHz clock, enabled from the start, input low
+Vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+Rclk clks clk 1k
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vin ins 0 0
+Rin ins in 1k
+
+* rail load and switch gate
+Vload vpp vload 0
+Iload vload 0 {iload}
+Cgate out 0 200f
+
+Xdut vdd 0 clk en in vref vpp out pens olaboost
+
+* reservoir starts at 5.0 V
+.ic v(vpp)=5.0
+
+.control
+set num_threads=1
+save v(vpp) v(pens) v(vdd) i(VDD) i(Vload)
+tran 10n 250u 0 50n
+let vddv = vecmax(v(vdd))
+let half = vddv / 2
+
+* window: from the second burst's end to the last burst's end
+meas tran t_first when v(pens)=$&half fall=2
+meas tran t_last when v(pens)=$&half fall=last
+let span = t_last - t_first
+meas tran vpp_max_v max v(vpp) from=$&t_first to=$&t_last
+meas tran vpp_min_v min v(vpp) from=$&t_first to=$&t_last
+meas tran vpp_avg avg v(vpp) from=$&t_first to=$&t_last
+meas tran idd_avg avg i(VDD) from=$&t_first to=$&t_last
+meas tran iload_avg avg i(Vload) from=$&t_first to=$&t_last
+let p_total_uw = -idd_avg * vddv * 1e6
+let eff_pct = 100 * vpp_avg * iload_avg * 1e6 / p_total_uw
+let span_us = span * 1e6
+print span_us p_total_uw eff_pct
+.endc
+.end

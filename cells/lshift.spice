@@ -1,0 +1,139 @@
+* Capacitively coupled level shifter
+.subckt lshift VDD VSS VPP VFLOOR CLK EN IN A INT INTD
+
+* gate the input with EN
+* minimum NAND, the input pins see only this gate
+XMen1 INTN IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMen2 INTN EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMen3 INTN IN EN1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMen4 EN1 EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+
+* internal input and its complement
+* doubled, INT fans out to the plate driver, the steering and the driver
+XMin1 INT INTN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMin2 INT INTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMin3 INTX INT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMin4 INTX INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* plate drivers
+* wide for a plate edge of about 2 ns into Cc at ss_cold
+XMpa1 PA INTX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMpa2 PA INTX VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMpb1 PB INT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMpb2 PB INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* coupling capacitors, top plate on the latch node
+* coupling ratio 0.79 against the latch node load
+XCa A PA sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+CbCa PA VSS 0.52f
+XCb B PB sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+CbCb PB VSS 0.52f
+
+* latch between VPP and VFLOOR
+* long PMOS sources under half the pull-down current at ss_cold
+XMla1 A B VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMla2 B A VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* minimum NMOS in an isolated p-well on VFLOOR, small node load
+XMla3 A B VFLOOR VFLOOR sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMla4 B A VFLOOR VFLOOR sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* pulse delay of the input
+* long devices into a small MIM, a 17 ns pulse at tt over two stages
+XMdi1 DI1 INT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMdi2 DI1 INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XCdi1 DI1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMdi3 INTD DI1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMdi4 INTD DI1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XCdi2 INTD VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* minimum inverter
+XMdi5 INTDN INTD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMdi6 INTDN INTD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* clock buffer
+* minimum inverters, sharp edges into the refresh NAND
+XMck1 CLKN CLK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMck2 CLKN CLK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMck3 CLKB CLKN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMck4 CLKB CLKN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* refresh pulse delay, the same stages as the input delay
+* equal stages keep an edge pulse at least as long as the refresh
+XMdc1 DC1 CLKN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMdc2 DC1 CLKN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XCdc1 DC1 VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMdc3 CLKDN DC1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMdc4 CLKDN DC1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XCdc2 CLKDN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* refresh pulse, low for one delay after a rising CLK edge
+* minimum NAND
+XMrf1 RN CLKB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMrf2 RN CLKDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMrf3 RN CLKB RF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMrf4 RF1 CLKDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+
+* steer the pulse to node A, GA = INTX and (refresh or INTD)
+* minimum NANDs and inverter
+XMsa1 YA RN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsa2 YA INTDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsa3 YA RN SA1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMsa4 SA1 INTDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMsa5 GAN INTX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsa6 GAN YA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsa7 GAN INTX SA2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMsa8 SA2 YA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMsa9 GA GAN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsa10 GA GAN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* steer the pulse to node B, GB = INT and (refresh or not INTD)
+* minimum NANDs and inverter
+XMsb1 YB RN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsb2 YB INTD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsb3 YB RN SB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMsb4 SB1 INTD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMsb5 GBN INT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsb6 GBN YB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsb7 GBN INT SB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMsb8 SB2 YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMsb9 GB GBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsb10 GB GBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* pulsed pull-downs with degenerated sources
+* The 100 kohm source resistor limits the current to about (VDD - Vgs)/R, 5 to 10 uA,
+* so a refresh on a right latch takes 0.08 to 0.11 pC from VFLOOR.
+XMpd1 A GA SA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XRpd1 SA VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=17
+XMpd2 B GB SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XRpd2 SB VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=17
+
+* wire loads
+CwINTN INTN VSS 1f
+CwEN1 EN1 VSS 1f
+CwINT INT VSS 3f
+CwINTX INTX VSS 3f
+CwPA PA VSS 3f
+CwPB PB VSS 3f
+CwA A VSS 1f
+CwB B VSS 1f
+CwDI1 DI1 VSS 1f
+CwINTD INTD VSS 3f
+CwINTDN INTDN VSS 1f
+CwCLKN CLKN VSS 1f
+CwCLKB CLKB VSS 1f
+CwDC1 DC1 VSS 1f
+CwCLKDN CLKDN VSS 1f
+CwRN RN VSS 3f
+CwRF1 RF1 VSS 1f
+CwYA YA VSS 1f
+CwSA1 SA1 VSS 1f
+CwGAN GAN VSS 1f
+CwSA2 SA2 VSS 1f
+CwGA GA VSS 3f
+CwYB YB VSS 1f
+CwSB1 SB1 VSS 1f
+CwGBN GBN VSS 1f
+CwSB2 SB2 VSS 1f
+CwGB GB VSS 3f
+CwSA SA VSS 1f
+CwSB SB VSS 1f
+.ends lshift

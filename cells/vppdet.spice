@@ -1,0 +1,111 @@
+* VPP detector
+.subckt vppdet VDD VSS VPP VREF IBC PEN
+
+* divider, each PMOS in its own n-well
+* W/L of 0.3 keeps 3 nA at ss_cold and under 0.5 uA at ff_hot
+XMd5 N4 N4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
+XMd4 N3 N3 N4 N4 sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
+XMd3 N2 N2 N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
+XMd2 TAP TAP N2 N2 sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
+XMd1 VSS VSS TAP TAP sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
+
+* equal shunts, about 1 pF each, so the tap follows VPP/5 on fast steps too
+XCd5 VPP N4 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCd4 N4 N3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCd3 N3 N2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCd2 N2 TAP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* bottom shunt 15% smaller to make up for the plate and gate loads on the ladder nodes
+XCd1 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=18.7
+CbCd5 N4 VSS 19.36f
+CbCd4 N3 VSS 19.36f
+CbCd3 N2 VSS 19.36f
+CbCd2 TAP VSS 19.36f
+
+* bias input, same size as the bias PMOS mirror
+XMbi IBC IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
+* half the input current into the NMOS reference
+XMbn NB IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMnb NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* standing load on VPP, 5 references, which DIBL at 5 V brings to about 0.2 uA
+XMsl VPP NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
+
+* tail, 15 references for about 0.4 uA, set by the 200 ns decision
+XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=4 ad=18 as=18 pd=61.2 ps=61.2
+
+* input pair, large for a 3-sigma offset near 10 mV
+XMia CA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMib CB VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascodes hold the pair drains a threshold below VDD
+XMca DA VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* first-stage mirror load
+XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold O1 high until the bias is up, because an unbiased O1 left low puts the supply across XMlb
+XMpc O1 RDY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* hysteresis, a tenth of the tail into the tap side while PEN is low
+XMh DA NB HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=4 ad=1.62 as=1.62 pd=6.6 ps=6.6
+XMhs HS PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* second stage, 6 references of sink against a weak PMOS so O1 trips it low
+XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=7.2 as=7.2 pd=25.2 ps=25.2
+
+* bias-ready detect, a weak pull-up of ten long devices against 4 references
+XMr1 R1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr2 R2 VSS R1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr3 R3 VSS R2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr4 R4 VSS R3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr5 R5 VSS R4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr6 R6 VSS R5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr7 R7 VSS R6 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr8 R8 VSS R7 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr9 R9 VSS R8 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMr10 RDYB VSS R9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* couple RDYB to a fast supply ramp, because the long pull-up alone takes microseconds
+XCr RDYB VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+CbCr VDD VSS 2.56f
+XMrn RDYB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XMrip RDY RDYB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMrin RDY RDYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* PEN gate, minimum devices into a 5 fF input
+XMgpa PENB X2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMgpb PENB RDY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMgna PENB X2 GM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMgnb GM RDY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMop PEN PENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMon PEN PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* wire loads
+CwTAP TAP VSS 3f
+CwN2 N2 VSS 1f
+CwN3 N3 VSS 1f
+CwN4 N4 VSS 1f
+CwNB NB VSS 5f
+CwTAIL TAIL VSS 1f
+CwCA CA VSS 1f
+CwCB CB VSS 1f
+CwDA DA VSS 1f
+CwO1 O1 VSS 1f
+CwHS HS VSS 1f
+CwX2 X2 VSS 1f
+CwRDYB RDYB VSS 1f
+CwRDY RDY VSS 1f
+CwPENB PENB VSS 3f
+CwGM GM VSS 1f
+CwR1 R1 VSS 1f
+CwR2 R2 VSS 1f
+CwR3 R3 VSS 1f
+CwR4 R4 VSS 1f
+CwR5 R5 VSS 1f
+CwR6 R6 VSS 1f
+CwR7 R7 VSS 1f
+CwR8 R8 VSS 1f
+CwR9 R9 VSS 1f
+.ends vppdet

@@ -1,0 +1,78 @@
+# Olaboost architecture
+
+Olaboost pumps the 1.8 V core supply to a regulated 5.0 V rail (VPP) and drives the gate of a high-voltage
+switch through a capacitively coupled level shifter. It runs from a 1 MHz clock, holds VPP at 5.0 V for loads of
+0 to 1 uA and draws under 30 uW at typical. A test mode counts pumping half cycles, so the rail's load can be read
+as a digital code without an analog pad.
+
+```
+ CLK 1 MHz ──┬──────────────────────────────────────────────────┐ refresh edges
+             v                                                  v
+ EN ──> clkgen ──PH1/PH2──> pump (4 cross-coupled stages) ──> VPP (100 pF) ──> hvcore ──> OUT (200 fF switch gate)
+          ^  └──PENS──> tmctl (test counter, logic)             │      ^        ^ IN (1.8 V)
+          │                                                     v      │
+          └──────────── PEN ──── vppdet (divider /5 + comparator) <── VREF 1.000 V
+                                    ^ IBC      bias (nanoamp reference) ── IBF (bleed) ─┘
+```
+
+The plan follows the first plan and its review. This page records where the design differs from it.
+
+## Device choice on the low side
+
+At the fast corner VDD is 1.98 V, which equals the stress limit of a 1.8 V device. Any rail-to-rail 1.8 V node
+overshoots its rail by its own Miller coupling when its input switches, so such a node exceeds 1.98 V. Every gate
+that switches rail to rail is therefore built from g5v0d10v5 devices: the clock generator, the pump's plate
+drivers, the comparator's second stage and output gates, the level shifter's low side, the driver's low side and
+the bias start-up. 1.8 V devices are kept only where every terminal pair of the device stays at least 0.1 V
+inside the supply in every state, start-up included: the comparator's input pair (with its drains held below the
+supply), its tail, and the bias core (with a start-up whose current is limited). The g5v0d10v5 NMOS threshold is about
+0.71 V at tt, 0.84 V at ss_cold and 0.56 V at ff_hot (0.2 uA/um), and the PMOS about 0.93, 1.07 and 0.76 V, so
+a 1.62 V gate still has 0.5 to 0.8 V of overdrive. The level shifter's delay budget is taken at ss_cold with
+these devices.
+
+## Level shifter: armed plates, pulsed pull-downs
+
+The coupling capacitors' low plates are held at IN and its complement by g5v0d10v5 inverters. Each input edge
+moves both plates at once and kicks both latch nodes in opposite directions, toward the new state. The plates
+never rest in a position that cannot serve the next edge, so there are only two coupling capacitors and the
+ratio Cc/(Cc + Cnode) stays at 0.75 or more.
+
+A pair of g5v0d10v5 NMOS pull-downs acts on the latch nodes. Each is pulsed for about 20 ns on the node that must
+be low (node A when IN is 0, node B when IN is 1): at each rising CLK edge, to re-send the level, and at every
+input edge, so that no edge depends on the kick alone. An input edge ends a running refresh pulse and starts the
+pulse for the new state. Each pull-down's current is limited to 5 to 10 uA by a series device biased from the
+reference, so it holds over the corners, and the latch PMOS is made long enough to source less than half of it
+at ss_cold. A wrong latch then flips, and the low node stays within about 0.3 V of VFLOOR. The OUT pull-down is
+timed from the edge pulse.
+
+When the latch is already right, the pulse draws its charge from VFLOOR through the latch's on NMOS, and the diode
+stack returns it from VPP. That charge is the floor's sink, stronger than the bleed, so VFLOOR returns within 1 us
+after a flip. It is also a load on VPP, budgeted at 0.3 pC or less per refresh at every corner (0.3 uA at 1 MHz,
+about 1.5 uA from VDD through the pump). The datasheet states the highest input rate for which the gap recovers
+between edges. The lsdelay bench steps the input edge through the refresh pulse.
+
+## Test code in half cycles
+
+clkgen samples PEN at both CLK edges, and the pump moves charge in half cycles. tmctl captures PENS at the
+falling CLK edge (the first half cycle) and at the rising edge (the second), adds both flags into a 9-bit counter
+at each rising edge, and latches half the total at the end of each 128-cycle window. The code then follows the
+pumped charge whichever edge starts a burst. Each window still opens at a rising PENS edge.
+
+## Pump plate edges over the corners
+
+A plain inverter's edge into 3 pF spreads about three times from ff_hot to ss_cold, so it cannot hold the 50 to
+100 ns window, and a non-overlap made of plain delay inverters does not track it. The plate drivers' edges are
+therefore set by a series res_xhigh_po resistor or a starved stage whose spread is smaller, and the non-overlap is
+derived from a stage of the same kind. The pump and clkgen benches print the edge and the non-overlap at every
+corner.
+
+## Unchanged from the first plan
+
+Blocks, ports, budgets, benches and the order of work are those of the first plan: clkgen with both-edge PEN
+sampling and phases parked low; a four-stage cross-coupled pump with 3 pF per branch, boosted transfer PMOS
+gates, 50 to 100 ns bottom-plate edges and each NMOS in its own deep n-well tied to the stage input; the 100 pF
+reservoir; vppdet's five diode-connected HV PMOS with equal shunt MIMs, hysteresis below VREF, a 200 ns decision
+at 7 mV of overdrive and a 0.2 uA standing load mirrored from the bias; a self-biased nanoamp reference on
+res_xhigh_po with start-up; the floor rail of two wide diode-connected HV PMOS with a MIM to VSS and a nanoamp
+bleed; the break-before-make driver whose pull-up gate is driven by an HV inverter between VPP and VFLOOR and whose
+pull-down turns on at least 40 ns after the pull-up was commanded off.

@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 RTL := rtl/tmctl.sv
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 
-.PHONY: all rtl system test unit signoff clean
+.PHONY: all rtl system plots test unit clean
 
 all: system
 
@@ -22,12 +22,20 @@ $(COSIM): $(RTL) tb/tmctl_cosim.sv
 system: rtl
 	signoff sim signoff/olaboost.toml system --corner tt
 
+# Plots of the datasheet, from the typical system run (din 0, 1 uA load); needs matplotlib
+WAVES := $(BUILD)/signoff/olaboost.sim.system/spec/system/tt_din_0_iload_1u/waves.txt
+plots: system
+	mkdir -p doc/img
+	$(PYTHON) tools/plot_waves.py $(WAVES) doc/img/startup.png \
+	  --title "Start-up and eight input edges, tt, 1 uA load (system bench)"
+	$(PYTHON) tools/plot_waves.py $(WAVES) doc/img/edges.png --zoom 205 245 \
+	  --title "Eight input edges 4 us apart, tt (system bench)"
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs
 test: rtl unit
-	signoff lock
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

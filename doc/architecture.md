@@ -62,8 +62,8 @@ pumped charge whichever edge starts a burst. Each window still opens at a rising
 
 A plain inverter's edge into 3 pF spreads about three times from ff_hot to ss_cold, so it cannot hold the 50 to
 100 ns window, and a non-overlap made of plain delay inverters does not track it. The plate drivers' edges are
-therefore set by a series res_xhigh_po resistor or a starved stage whose spread is smaller, and the non-overlap is
-derived from a stage of the same kind. The pump and clkgen benches print the edge and the non-overlap at every
+therefore set by a series poly resistor (res_high_po, whose model is linear at the plate voltages) into the
+flying capacitor, and the non-overlap is derived from an RC of the same kind. The pump and clkgen benches print the edge and the non-overlap at every
 corner.
 
 ## Unchanged from the first plan

@@ -100,3 +100,9 @@ The regulation and test-code benches start from an operating point with VDD up; 
 
 **Negative VPP at start.** With an ideal 1 uA sink on a discharged rail, VPP started at -0.53 V and forward-biased
 the pump's junctions. The start-up bench's load fades below 0.5 V, as a real load does.
+
+**Ringing on a floating stack node.** The first whole-circuit stress run at tt read 21 V on the internal node of a
+pulse-steering NAND in the level shifter (between XMsb7 and XMsb8). Both NMOS are off there for most of a cycle,
+and the node has only its junctions and 1 fF. With trapezoidal integration the node rang from one time step to the
+next and walked away, which no silicon node between two off NMOS can do. The whole-circuit configuration now
+integrates with gear, and the same run reads 5.13 V (stress bench, tt).

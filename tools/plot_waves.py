@@ -39,9 +39,10 @@ def main(argv=None):
         waves = {name: wave[keep] for name, wave in waves.items()}
 
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    axis.plot(time_us, waves["vpp"], label="VPP")
-    axis.plot(time_us, waves["out"], label="OUT")
-    axis.plot(time_us, waves["in"], label="IN")
+    # Draw IN first, so that VPP and OUT stay visible where they sit at 0 V
+    axis.plot(time_us, waves["in"], label="IN", color="tab:green")
+    axis.plot(time_us, waves["vpp"], label="VPP", color="tab:blue")
+    axis.plot(time_us, waves["out"], label="OUT", color="tab:orange")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
     axis.set_title(args.title, fontsize=10)

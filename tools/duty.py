@@ -27,27 +27,31 @@ def parse_number(text, where):
     return value
 
 
-def read_waveform(path):
-    """Read ngspice wrdata output: time and value in the first two columns."""
-    times, values = [], []
+def records(path, what):
+    """Yield the place, fields and text of each line that holds anything."""
     try:
         handle = open(path)
     except OSError as error:
-        raise DutyError(f"cannot read waveform {path}: {error.strerror}") from None
+        raise DutyError(f"cannot read {what} {path}: {error.strerror}") from None
     with handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
-            if not fields:
-                continue
-            where = f"{path}:{number}"
-            if len(fields) < 2:
-                raise DutyError(f"{where}: expected time and value, got '{line.strip()}'")
-            time = parse_number(fields[0], where)
-            value = parse_number(fields[1], where)
-            if times and time < times[-1]:
-                raise DutyError(f"{where}: time runs backwards ({time:g} after {times[-1]:g})")
-            times.append(time)
-            values.append(value)
+            if fields:
+                yield f"{path}:{number}", fields, line.strip()
+
+
+def read_waveform(path):
+    """Read ngspice wrdata output: time and value in the first two columns."""
+    times, values = [], []
+    for where, fields, line in records(path, "waveform"):
+        if len(fields) < 2:
+            raise DutyError(f"{where}: expected time and value, got '{line}'")
+        time = parse_number(fields[0], where)
+        value = parse_number(fields[1], where)
+        if times and time < times[-1]:
+            raise DutyError(f"{where}: time runs backwards ({time:g} after {times[-1]:g})")
+        times.append(time)
+        values.append(value)
     if len(times) < 2:
         raise DutyError(f"{path}: fewer than two samples")
     return times, values
@@ -56,23 +60,16 @@ def read_waveform(path):
 def read_windows(path):
     """Read 'label start stop' lines; labels are load currents such as 0.5u."""
     windows = []
-    try:
-        handle = open(path)
-    except OSError as error:
-        raise DutyError(f"cannot read windows {path}: {error.strerror}") from None
-    with handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields or fields[0].startswith("#"):
-                continue
-            where = f"{path}:{number}"
-            if len(fields) != 3:
-                raise DutyError(f"{where}: expected 'label start stop', got '{line.strip()}'")
-            start = parse_number(fields[1], where)
-            stop = parse_number(fields[2], where)
-            if stop <= start:
-                raise DutyError(f"{where}: window ends before it starts")
-            windows.append((fields[0], start, stop))
+    for where, fields, line in records(path, "windows"):
+        if fields[0].startswith("#"):
+            continue
+        if len(fields) != 3:
+            raise DutyError(f"{where}: expected 'label start stop', got '{line}'")
+        start = parse_number(fields[1], where)
+        stop = parse_number(fields[2], where)
+        if stop <= start:
+            raise DutyError(f"{where}: window ends before it starts")
+        windows.append((fields[0], start, stop))
     if not windows:
         raise DutyError(f"{path}: no windows")
     return windows

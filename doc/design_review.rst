@@ -63,7 +63,7 @@ First plan
      - Zero-load regulation runs last milliseconds and CI runs past an hour.
      - serious
      - A standing load of about 0.2 uA in vppdet, and regulation runs of 250 us.
-     - Regulation bench at ss_cold, no load: 108 s of wall time in the sign-off run, which took 1360 s in all.
+     - Regulation bench at ss_cold, no load: 103 s of wall time in the sign-off run, which took 1292 s in all.
        Standing load 0.15 uA (ss_cold) to 0.27 uA (ff_hot), detector block bench.
    * - R7
      - The pump forward-biases drain junctions on every transfer, which silicon turns into substrate current.

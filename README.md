@@ -21,7 +21,7 @@ pad.
 
 Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run that `.ci/run` made on
 a clean clone on 2026-12-24. Each cell is the worst value at that corner over the row's conditions. The run took
-1360 s on this machine (8 cores) and ended in `SIGNOFF OPEN`: every miss is on the pending list.
+1292 s on this machine (8 cores) and ended in `SIGNOFF OPEN`: every miss is on the pending list.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ has failures that are all on the pending list, `signoff/pending`, and is not sig
 | command | what it does |
 |---|---|
 | `make` | Builds the test counter for co-simulation and runs the whole circuit at typical (the system bench), printing its figures |
-| `make test` | Runs everything that CI runs: unit tests of the measurement scripts, the lock comparison and `signoff run` on each configuration in `signoff/` |
+| `make test` | Runs everything that CI runs: unit tests of the measurement scripts and `signoff run`, which also compares the locked limits, on each configuration in `signoff/` |
 | `make plots` | Redraws the plots in `doc/img/` from the typical system run |
 
 `.ci/run` installs the packages that the build uses, then calls `make test` and prints the pending list. It
@@ -83,10 +83,10 @@ fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` needs matplotlib, w
 
 | folder | contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit per block, and the top level `olaboost` |
+| `cells/` | One SPICE subcircuit per block and the top level `olaboost`, written by hand except the pump's reservoir array, which `tools/gen_pump_caps.py` types out |
 | `benches/` | Plain ngspice decks: whole-circuit benches and block benches |
 | `rtl/`, `tb/` | The test-mode counter in SystemVerilog and its co-simulation wrapper |
-| `tools/` | Measurement scripts (duty cycle, device stress) and the plot script |
+| `tools/` | Measurement scripts (duty cycle, device stress), the plot script and the reservoir array generator |
 | `tests/` | Unit tests of the measurement scripts, with their own inputs in `tests/cases/` |
 | `signoff/` | Sign-off configurations, copies of the locked limits and the pending list |
 | `doc/` | Datasheet, architecture, design review and design notes |

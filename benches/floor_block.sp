@@ -11,8 +11,9 @@ XCres vpp 0 sky130_fd_pr__cap_mim_m3_1 w=222 l=222
 .ic v(vpp)={vpp}
 Vmeas vpp vppcore 0
 
-* floor bleed of the bias
-Ibf ibf 0 10n
+* bias cell, its floor bleed out of IBF through an ammeter
+Xbias vdd 0 vdd ibfb bias
+Vibf ibf ibfb 0
 
 * 1 MHz clock and enable
 Vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
@@ -27,11 +28,11 @@ Rin ins in 1k
 * switch gate
 Cgate out 0 200f
 
-Xdut vdd 0 vppcore clk en in ibf out hvcore
+Xdut vdd 0 vppcore vdd vppcore clk en in ibf out hvcore
 
 .control
 set num_threads=1
-save v(vpp) v(ibf) i(vmeas)
+save v(vpp) v(ibf) i(vmeas) i(vibf)
 tran 5n 75u
 let gapv = v(vpp) - v(ibf)
 
@@ -39,7 +40,8 @@ let gapv = v(vpp) - v(ibf)
 let t1 = 35e-6
 let t2 = 40e-6
 meas tran qvpp integ i(vmeas) from=$&t1 to=$&t2
-let q_refresh_pc = (qvpp / 5 - 10e-9 * 1e-6) * 1e12
+meas tran qbf integ i(vibf) from=$&t1 to=$&t2
+let q_refresh_pc = (qvpp - qbf) / 5 * 1e12
 print q_refresh_pc
 
 * floor gap at rest, just before the first edge

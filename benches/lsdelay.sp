@@ -9,8 +9,9 @@ Rvpp vpps vpp 10k
 XCres vpp 0 sky130_fd_pr__cap_mim_m3_1 w=222 l=222
 .ic v(vpp)={vpp}
 
-* floor bleed of the bias
-Ibf ibf 0 10n
+* bias cell, its floor bleed into IBF through an ammeter
+Xbias vdd 0 vdd ibfb bias
+Vibf ibf ibfb 0
 
 * 1 MHz clock, rising edges at 0.5 us + n us
 Vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
@@ -28,21 +29,14 @@ Rin ins in 1k
 * switch gate
 Cgate out 0 200f
 
-Xdut vdd 0 vpp clk en in ibf out hvcore
-
-* level shifter alone, for its energy, beside the same driver and floor
-Vels_vdd vdd els_vdd 0
-Vels_vpp vpp els_vpp 0
-Vels_vfl efl els_vfl 0
-Xels els_vdd 0 els_vpp els_vfl clk en in ea eint eintd lshift
-Xefl vpp 0 efl floor
-Xedrv vdd 0 vpp efl ea eint eintd eout bbmdrv
-Iebf efl 0 10n
-Cegate eout 0 200f
+* level shifter and floor on their own supply ammeters, the driver beside them
+Vls_vdd vdd ls_vdd 0
+Vls_vpp vpp ls_vpp 0
+Xdut ls_vdd 0 ls_vpp vdd vpp clk en in ibf out hvcore
 
 .control
 set num_threads=1
-save v(vdd) v(vpp) v(ibf) v(in) v(out) v(xdut.a) i(vels_vdd) i(vels_vpp) i(vels_vfl)
+save v(vdd) v(vpp) v(ibf) v(in) v(out) v(xdut.a) i(vls_vdd) i(vls_vpp) i(vibf)
 tran 2n 132u
 let vddv = v(vdd)[0]
 let vh = vddv / 2
@@ -99,12 +93,14 @@ let edges_ok = nok
 let edges_total = nedges
 print tpd_rise_ns tpd_fall_ns tpd_max_ns gap_min_v edges_ok edges_total
 
-* energy of the level shifter over 40 input cycles, VFLOOR charge valued at VPP
+* energy of the level shifter and floor over 40 input cycles, less the bias bleed that VPP feeds
 let t1 = 40e-6
 let t2 = t1 + 40 * 2.001e-6
-let pls = vddv * i(vels_vdd) + v(vpp) * (i(vels_vpp) + i(vels_vfl))
+let pls = vddv * i(vls_vdd) + v(vpp) * (i(vls_vpp) - i(vibf))
 meas tran els integ pls from=$&t1 to=$&t2
 let e_cycle_pj = els / 40 * 1e12
-print e_cycle_pj
+meas tran ibleed avg i(vibf) from=$&t1 to=$&t2
+let ibf_na = ibleed * 1e9
+print e_cycle_pj ibf_na
 .endc
 .end

@@ -1,10 +1,15 @@
 * High-voltage core
-.subckt hvcore VDD VSS VPP CLK EN IN IBF OUT
+.include lshift.spice
+.include floor.spice
+.include bbmdrv.spice
+
+.subckt hvcore VDD VSS VPP VDDDRV VPPDRV CLK EN IN IBF OUT
 
 * The floor rail is the IBF net, so the bias bleed sinks VFLOOR directly.
+* The driver has supply pins of its own, so the level shifter's energy is taken on VDD and VPP alone.
 Xls VDD VSS VPP IBF CLK EN IN A INT INTD lshift
 Xfl VPP VSS IBF floor
-Xdrv VDD VSS VPP IBF A INT INTD OUT bbmdrv
+Xdrv VDDDRV VSS VPPDRV IBF A INT INTD OUT bbmdrv
 
 * wire loads between the sub-blocks
 CwA A VSS 3f

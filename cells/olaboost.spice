@@ -8,7 +8,7 @@ Xdet VDD VSS VPP VREF IBC PEN vppdet
 Xbias VDD VSS IBC IBF bias
 
 * level shifter, floor rail and driver
-Xhv VDD VSS VPP CLK EN IN IBF OUT hvcore
+Xhv VDD VSS VPP VDD VPP CLK EN IN IBF OUT hvcore
 
 * top-level routing between blocks
 CwPEN PEN VSS 5f

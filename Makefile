@@ -7,7 +7,7 @@ IVERILOG ?= iverilog
 RTL := rtl/tmctl.sv
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 
-.PHONY: all rtl system plots test unit clean
+.PHONY: all rtl system plots test unit crossings clean
 
 all: system
 
@@ -40,6 +40,10 @@ test: rtl unit
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Block benches at the crossings of the ranges, outside CI; results in build/signoff/crossings
+crossings:
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -2,10 +2,10 @@
 .subckt pump VDD VSS PH1 PH2 VPP
 
 * phase predrivers
-XMpre1p P1B PH1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ eight plate-driver gates and the boost plate in 2 ns
-XMpre1n P1B PH1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ eight plate-driver gates and the boost plate in 2 ns
-XMpre2p P2B PH2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ eight plate-driver gates and the boost plate in 2 ns
-XMpre2n P2B PH2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ eight plate-driver gates and the boost plate in 2 ns
+XMpre1p P1B PH1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ four plate-driver gates and eight boost plates in 2 ns
+XMpre1n P1B PH1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ four plate-driver gates and eight boost plates in 2 ns
+XMpre2p P2B PH2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ four plate-driver gates and eight boost plates in 2 ns
+XMpre2n P2B PH2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ four plate-driver gates and eight boost plates in 2 ns
 
 * plate drivers
 * Each plate edge is set by its series poly resistor (10.4 kohm into 3 pF), not by the driver,
@@ -47,61 +47,111 @@ XCfB3 B3 PB3 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
 XCfA4 A4 PA4 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
 XCfB4 B4 PB4 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
 
-* transfer PMOS gates
-* A stage step (0.78 V at ss_cold) is below the HV PMOS threshold, so no PMOS takes its gate from its own
-* stage. Stage 1 uses the inverted phases (0 to VDD), stages 2 and 3 the flying node of the stage below,
-* stage 4 the boosted nodes GA4 and GB4. The kit has no n-well to substrate diode in this model set, so
-* the PMOS wells carry only their wire loads.
+* switch gates
+* Every transfer gate is kicked from the fast predriver phases, so each switch changes state in about 2 ns,
+* before its plate has moved. The PMOS gates G swing from the stage output down by 0.9 VDD while their
+* own plate is high, and a cross-coupled PMOS pair returns the idle one to the stage output. The NMOS
+* gates H sit 0.9 VDD above the stage input from the fall of their own plate until it rises again, so
+* both NMOS of a stage conduct through the non-overlap gap. A kick on H can't be reset by a cross-coupled
+* pair, because both H are high in the gap, so each H is reset to the stage input while its own phase is
+* high by an NMOS whose gate K is kicked from PH1 or PH2 and held by its own cross-coupled pair.
 
 * stage 1
-XMnA1 A1 B1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, wide to limit the undershoot
-XMnB1 B1 A1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, wide to limit the undershoot
-XMpA1 A1 P1B V2 V2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ own n-well on the stage output, settles 3 pF in 20 ns
-XMpB1 B1 P2B V2 V2 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ own n-well on the stage output, settles 3 pF in 20 ns
+XMnA1 A1 HA1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
+XMnB1 B1 HB1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
+XMpA1 A1 GA1 V2 V2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well on the stage output, 0.3 V at the 200 uA start of a plate edge
+XMpB1 B1 GB1 V2 V2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well on the stage output, 0.3 V at the 200 uA start of a plate edge
+XCgA1 GA1 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the PMOS gate
+XCgB1 GB1 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the PMOS gate
+XMrA1 GA1 GB1 V2 V2 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores the idle gate within a few ns
+XMrB1 GB1 GA1 V2 V2 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores the idle gate within a few ns
+XChA1 HA1 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
+XChB1 HB1 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
+XMhA1 HA1 KA1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
+XMhB1 HB1 KB1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
+XCkA1 KA1 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XCkB1 KB1 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XMkA1 KA1 KB1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
+XMkB1 KB1 KA1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XDdnw1a VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnA1
 XDdnw1b VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnB1
 
 * stage 2
-XMnA2 A2 B2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, wide to limit the undershoot
-XMnB2 B2 A2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, wide to limit the undershoot
-XMpA2 A2 B1 V3 V3 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ own n-well on the stage output, settles 3 pF in 20 ns
-XMpB2 B2 A1 V3 V3 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ own n-well on the stage output, settles 3 pF in 20 ns
+XMnA2 A2 HA2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
+XMnB2 B2 HB2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
+XMpA2 A2 GA2 V3 V3 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well on the stage output, 0.3 V at the 200 uA start of a plate edge
+XMpB2 B2 GB2 V3 V3 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well on the stage output, 0.3 V at the 200 uA start of a plate edge
+XCgA2 GA2 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the PMOS gate
+XCgB2 GB2 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the PMOS gate
+XMrA2 GA2 GB2 V3 V3 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores the idle gate within a few ns
+XMrB2 GB2 GA2 V3 V3 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores the idle gate within a few ns
+XChA2 HA2 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
+XChB2 HB2 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
+XMhA2 HA2 KA2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
+XMhB2 HB2 KB2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
+XCkA2 KA2 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XCkB2 KB2 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XMkA2 KA2 KB2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
+XMkB2 KB2 KA2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XDdnw2a VSS V2 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnA2
 XDdnw2b VSS V2 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnB2
 
 * stage 3
-XMnA3 A3 B3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, wide to limit the undershoot
-XMnB3 B3 A3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, wide to limit the undershoot
-XMpA3 A3 B2 V4 V4 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ own n-well on the stage output, settles 3 pF in 20 ns
-XMpB3 B3 A2 V4 V4 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ own n-well on the stage output, settles 3 pF in 20 ns
+XMnA3 A3 HA3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
+XMnB3 B3 HB3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
+XMpA3 A3 GA3 V4 V4 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well on the stage output, 0.3 V at the 200 uA start of a plate edge
+XMpB3 B3 GB3 V4 V4 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well on the stage output, 0.3 V at the 200 uA start of a plate edge
+XCgA3 GA3 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the PMOS gate
+XCgB3 GB3 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the PMOS gate
+XMrA3 GA3 GB3 V4 V4 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores the idle gate within a few ns
+XMrB3 GB3 GA3 V4 V4 sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores the idle gate within a few ns
+XChA3 HA3 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
+XChB3 HB3 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
+XMhA3 HA3 KA3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
+XMhB3 HB3 KB3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
+XCkA3 KA3 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XCkB3 KB3 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XMkA3 KA3 KB3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
+XMkB3 KB3 KA3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XDdnw3a VSS V3 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnA3
 XDdnw3b VSS V3 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnB3
 
 * stage 4
-XMnA4 A4 B4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, wide to limit the undershoot
-XMnB4 B4 A4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, wide to limit the undershoot
-XMpA4 A4 GA4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ own n-well on the stage output, settles 3 pF in 20 ns
-XMpB4 B4 GB4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3.6 as=3.6 pd=13.2 ps=13.2 $ own n-well on the stage output, settles 3 pF in 20 ns
+XMnA4 A4 HA4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
+XMnB4 B4 HB4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
+XMpA4 A4 GA4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well on the stage output, 0.3 V at the 200 uA start of a plate edge
+XMpB4 B4 GB4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own n-well on the stage output, 0.3 V at the 200 uA start of a plate edge
+XCgA4 GA4 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the PMOS gate
+XCgB4 GB4 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the PMOS gate
+XMrA4 GA4 GB4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores the idle gate within a few ns
+XMrB4 GB4 GA4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores the idle gate within a few ns
+XChA4 HA4 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
+XChB4 HB4 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
+XMhA4 HA4 KA4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
+XMhB4 HB4 KB4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
+XCkA4 KA4 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XCkB4 KB4 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XMkA4 KA4 KB4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
+XMkB4 KB4 KA4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XDdnw4a VSS V4 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnA4
 XDdnw4b VSS V4 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnB4
 
+* stage input reservoirs
+* A flying node falls alone in the non-overlap gap, and its charge can only come from its own stage input.
+* Without a reservoir the input drops by half the plate swing, so the idle gates and the drains of the
+* stage below go 0.9 V above their n-well. 12 pF holds the drop to about 0.3 V at VPP = VDD, the worst
+* level, and bottom plates on VSS need no parasitic element.
+XCv2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF
+XCv3 V3 VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF
+XCv4 V4 VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF
+
 * interstage start-up clamps
-* The stage inputs V2 to V4 carry only their junctions and float through the non-overlap gap. While VPP is
-* low, a falling flying node overshoots its stage input and drags it below ground, which forward-biases the
-* deep n-well to substrate. These diodes from VDD hold each input above VDD - Vt and are off once the rail
-* passes about 4 V.
+* While VPP is below VDD, a falling flying node drags its stage input below ground, which forward-biases
+* the deep n-well to substrate. These diodes from VDD hold each input above VDD - Vt and are off once the
+* rail passes about 4 V.
 XMst2 VDD VDD V2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ refills a 3 pF undershoot within the gap
 XMst3 VDD VDD V3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ refills a 3 pF undershoot within the gap
 XMst4 VDD VDD V4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ refills a 3 pF undershoot within the gap
-
-* output-stage gate boost
-* The output PMOS gates are kicked a full VDD below VPP for the whole phase and return to VPP
-* before their plate falls. A gate taken from stage 3 would stay low through the non-overlap gap
-* and let VPP discharge into the falling flying node.
-XCgA GA4 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the gate
-XCgB GB4 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the gate
-XMrA GA4 GB4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores GA4 to VPP while GB4 is kicked
-XMrB GB4 GA4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ restores GB4 to VPP while GA4 is kicked
 
 * reservoir, 99.5 pF
 * Its bottom plates are on VSS, so they carry no parasitic element.
@@ -166,8 +216,12 @@ CbFA3 PA3 VSS 60f
 CbFB3 PB3 VSS 60f
 CbFA4 PA4 VSS 60f
 CbFB4 PB4 VSS 60f
-CbGA P1B VSS 4f
-CbGB P2B VSS 4f
+CbGP1 P1B VSS 16f $ four 0.2 pF plates at 2%
+CbGP2 P2B VSS 16f $ four 0.2 pF plates at 2%
+CbHP1 P1B VSS 16f $ four 0.2 pF plates at 2%
+CbHP2 P2B VSS 16f $ four 0.2 pF plates at 2%
+CbKP1 PH1 VSS 4f $ four 50 fF plates at 2%
+CbKP2 PH2 VSS 4f $ four 50 fF plates at 2%
 
 * wire loads
 CwP1B P1B VSS 5f
@@ -191,7 +245,29 @@ CwB4 B4 VSS 3f
 CwV2 V2 VSS 3f
 CwV3 V3 VSS 3f
 CwV4 V4 VSS 3f
+CwGA1 GA1 VSS 1f
+CwGB1 GB1 VSS 1f
+CwHA1 HA1 VSS 1f
+CwHB1 HB1 VSS 1f
+CwKA1 KA1 VSS 1f
+CwKB1 KB1 VSS 1f
+CwGA2 GA2 VSS 1f
+CwGB2 GB2 VSS 1f
+CwHA2 HA2 VSS 1f
+CwHB2 HB2 VSS 1f
+CwKA2 KA2 VSS 1f
+CwKB2 KB2 VSS 1f
+CwGA3 GA3 VSS 1f
+CwGB3 GB3 VSS 1f
+CwHA3 HA3 VSS 1f
+CwHB3 HB3 VSS 1f
+CwKA3 KA3 VSS 1f
+CwKB3 KB3 VSS 1f
 CwGA4 GA4 VSS 1f
 CwGB4 GB4 VSS 1f
+CwHA4 HA4 VSS 1f
+CwHB4 HB4 VSS 1f
+CwKA4 KA4 VSS 1f
+CwKB4 KB4 VSS 1f
 CwVPP VPP VSS 5f
 .ends pump

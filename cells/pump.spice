@@ -48,13 +48,11 @@ XCfA4 A4 PA4 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
 XCfB4 B4 PB4 sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6 $ 3 pF
 
 * switch gates
-* Every transfer gate is kicked from the fast predriver phases, so each switch changes state in about 2 ns,
-* before its plate has moved. The PMOS gates G swing from the stage output down by 0.9 VDD while their
-* own plate is high, and a cross-coupled PMOS pair returns the idle one to the stage output. The NMOS
-* gates H sit 0.9 VDD above the stage input from the fall of their own plate until it rises again, so
-* both NMOS of a stage conduct through the non-overlap gap. A kick on H can't be reset by a cross-coupled
-* pair, because both H are high in the gap, so each H is reset to the stage input while its own phase is
-* high by an NMOS whose gate K is kicked from PH1 or PH2 and held by its own cross-coupled pair.
+* Every transfer gate is kicked from the fast predriver phases, so each switch changes state before its
+* plate moves. G swings 0.9 VDD below the stage output while its own plate is high, and H sits 0.9 VDD
+* above the stage input from the fall of its own plate to its next rise, so both NMOS of a stage conduct
+* in the non-overlap gap. Both H are high in the gap, so a cross-coupled pair can't reset them. Each H is
+* reset while its own phase is high by an NMOS whose gate K is kicked from PH1 or PH2.
 
 * stage 1
 XMnA1 A1 HA1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=6 as=6 pd=21.2 ps=21.2 $ own deep n-well on the stage input, 0.12 V at the 200 uA start of a plate edge
@@ -69,8 +67,8 @@ XChA1 HA1 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick rea
 XChB1 HB1 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
 XMhA1 HA1 KA1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
 XMhB1 HB1 KB1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
-XCkA1 KA1 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
-XCkB1 KB1 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XCkA1 KA1 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 5 fF of gates and drains
+XCkB1 KB1 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 5 fF of gates and drains
 XMkA1 KA1 KB1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XMkB1 KB1 KA1 VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XDdnw1a VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnA1
@@ -89,8 +87,8 @@ XChA2 HA2 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick rea
 XChB2 HB2 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
 XMhA2 HA2 KA2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
 XMhB2 HB2 KB2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
-XCkA2 KA2 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
-XCkB2 KB2 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XCkA2 KA2 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 5 fF of gates and drains
+XCkB2 KB2 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 5 fF of gates and drains
 XMkA2 KA2 KB2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XMkB2 KB2 KA2 V2 V2 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XDdnw2a VSS V2 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnA2
@@ -109,8 +107,8 @@ XChA3 HA3 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick rea
 XChB3 HB3 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
 XMhA3 HA3 KA3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
 XMhB3 HB3 KB3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
-XCkA3 KA3 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
-XCkB3 KB3 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XCkA3 KA3 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 5 fF of gates and drains
+XCkB3 KB3 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 5 fF of gates and drains
 XMkA3 KA3 KB3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XMkB3 KB3 KA3 V3 V3 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XDdnw3a VSS V3 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnA3
@@ -129,18 +127,17 @@ XChA4 HA4 P1B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick rea
 XChB4 HB4 P2B sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 0.9 of the kick reaches the NMOS gate
 XMhA4 HA4 KA4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
 XMhB4 HB4 KB4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ resets the NMOS gate within a few ns
-XCkA4 KA4 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
-XCkB4 KB4 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 8 fF of gates and drains
+XCkA4 KA4 PH1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 5 fF of gates and drains
+XCkB4 KB4 PH2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against about 5 fF of gates and drains
 XMkA4 KA4 KB4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XMkB4 KB4 KA4 V4 V4 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ holds the idle reset gate on the stage input
 XDdnw4a VSS V4 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnA4
 XDdnw4b VSS V4 sky130_fd_pr__model__parasitic__diode_ps2dn area=112 perim=44 $ deep n-well of MnB4
 
 * stage input reservoirs
-* A flying node falls alone in the non-overlap gap, and its charge can only come from its own stage input.
-* Without a reservoir the input drops by half the plate swing, so the idle gates and the drains of the
-* stage below go 0.9 V above their n-well. 12 pF holds the drop to about 0.3 V at VPP = VDD, the worst
-* level, and bottom plates on VSS need no parasitic element.
+* A flying node falls alone in the non-overlap gap and draws its charge from its own stage input. 12 pF
+* holds that drop to about 0.3 V at VPP = VDD, the worst level. Without it the input drops by half the
+* plate swing, and the idle gates and the drains of the stage below go 0.9 V above their n-well.
 XCv2 V2 VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF
 XCv3 V3 VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF
 XCv4 V4 VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF

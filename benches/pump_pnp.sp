@@ -1,4 +1,4 @@
-* Pump charge lost to substrate through the transfer PMOS drains
+* Pump substrate charge through the drain PNP
 .option method=gear
 
 * supply, clock and enables through source impedances

@@ -1,4 +1,4 @@
-* Olaboost start-up with the vertical PNP at each transfer PMOS drain
+* Olaboost start-up with the drain PNP
 .include cells/olaboost.spice
 
 * supplies and references through source impedances

@@ -36,6 +36,11 @@ let half = vddv / 2
 meas tran t_first when v(pens)=$&half fall=2
 meas tran t_last when v(pens)=$&half fall=last
 let span = t_last - t_first
+
+* time from the second burst's end to the third
+* A run with fewer than three PENS falls has no whole cycle, so this measure fails and voids the run.
+meas tran t_third when v(pens)=$&half fall=3
+let cycle_us = (t_third - t_first) * 1e6
 meas tran vpp_max_v max v(vpp) from=$&t_first to=$&t_last
 meas tran vpp_min_v min v(vpp) from=$&t_first to=$&t_last
 meas tran vpp_avg avg v(vpp) from=$&t_first to=$&t_last
@@ -44,6 +49,6 @@ meas tran iload_avg avg i(Vload) from=$&t_first to=$&t_last
 let p_total_uw = -idd_avg * vddv * 1e6
 let eff_pct = 100 * vpp_avg * iload_avg * 1e6 / p_total_uw
 let span_us = span * 1e6
-print span_us p_total_uw eff_pct
+print cycle_us span_us p_total_uw eff_pct
 .endc
 .end

@@ -2,12 +2,13 @@
 .subckt vppdet VDD VSS VPP VREF IBC PEN
 
 * divider, each PMOS in its own n-well
-* W/L of 0.3 keeps 3 nA at ss_cold and under 0.5 uA at ff_hot
-XMd5 N4 N4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
-XMd4 N3 N3 N4 N4 sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
-XMd3 N2 N2 N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
-XMd2 TAP TAP N2 N2 sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
-XMd1 VSS VSS TAP TAP sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=2 ad=0.36 as=0.36 pd=2.4 ps=2.4
+* 7.5 um2 of gate each for a 3-sigma VPP spread near 50 mV; at l = 3 a W/L of 0.83 keeps
+* 4 nA at ss_cold and 0.38 uA at ff_hot, because longer devices carry less at the same W/L
+XMd5 N4 N4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=3 ad=1.5 as=1.5 pd=6.2 ps=6.2
+XMd4 N3 N3 N4 N4 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=3 ad=1.5 as=1.5 pd=6.2 ps=6.2
+XMd3 N2 N2 N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=3 ad=1.5 as=1.5 pd=6.2 ps=6.2
+XMd2 TAP TAP N2 N2 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=3 ad=1.5 as=1.5 pd=6.2 ps=6.2
+XMd1 VSS VSS TAP TAP sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=3 ad=1.5 as=1.5 pd=6.2 ps=6.2
 
 * equal shunts, about 1 pF each, so the tap follows VPP/5 on fast steps too
 XCd5 VPP N4 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -27,34 +28,35 @@ XMbi IBC IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 
 XMbn NB IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* standing load on VPP, 5 references, which DIBL at 5 V brings to about 0.2 uA
-XMsl VPP NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=6 as=6 pd=21.2 ps=21.2
-
-* tail, 15 references for about 0.4 uA, set by the 200 ns decision
-XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=4 ad=18 as=18 pd=61.2 ps=61.2
+* tail, 9 references for about 0.33 uA, set by the 200 ns decision at ss_cold
+XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 ad=10.8 as=10.8 pd=38.4 ps=38.4
 
 * input pair, large for a 3-sigma offset near 10 mV
 XMia CA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMib CB VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascodes hold the pair drains a threshold below VDD
-XMca DA VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* small to keep O1 light
+XMca DA VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 
-* first-stage mirror load
+* first-stage mirror load, 6 um2 each for matching
 XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold O1 high until the bias is up, because an unbiased O1 left low puts the supply across XMlb
-XMpc O1 RDY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* O1 clamp, a diode to VDD that takes the excess of the VREF side
+* It holds O1 about a threshold below VDD, so XMlb never sees the whole supply and O1 moves about
+* 0.3 V to decide. XMsp mirrors its current with a gain of 19, so the trip sits within 1 mV of balance.
+XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * hysteresis, a tenth of the tail into the tap side while PEN is low
-XMh DA NB HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.7 l=4 ad=1.62 as=1.62 pd=6.6 ps=6.6
+XMh DA NB HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=4 ad=1.008 as=1.008 pd=4.56 ps=4.56
 XMhs HS PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* second stage, 6 references of sink against a weak PMOS so O1 trips it low
-XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
-XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=7.2 as=7.2 pd=25.2 ps=25.2
+* second stage, the clamp's mirror against about 0.15 uA of sink
+* The sink is short for a small X2, so its current follows NB only roughly.
+XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2
 
 * bias-ready detect, a weak pull-up of ten long devices against 4 references
 XMr1 R1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04

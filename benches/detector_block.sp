@@ -1,6 +1,6 @@
 * VPP detector with its bias reference
 
-* supply ramp so the bias starts as it does on the chip, with an ammeter on each block
+* supply ramp so the bias starts as it does on the chip, and an ammeter on each block
 Vdd vdd 0 pwl(0 0 2u {vdd})
 Vdet vdd vdddet 0
 Vbias vdd vddbias 0
@@ -70,7 +70,9 @@ let ac_ratio_x5 = 5 * ac_ratio
 echo "ac_ratio_x5 = $&ac_ratio_x5"
 
 * steps at 7 mV of tap overdrive past each measured trip, from 20 mV on the other side
-* Each sample holds the DC ratio before a step and the AC ratio across it, so the tap lands on the 7 mV point.
+* Scale each level by the DC ratio and each step by the AC ratio, so the tap lands on the 7 mV point in
+* every mismatch sample. Hold the first level 200 us, because the supply ramp kicks the tap through the
+* input pair and the divider takes that long to settle at ss_cold.
 let tap_rise = tran1.tap_rise
 let tap_fall = tran1.tap_fall
 let va = op1.ratio * (tap_rise - 0.020)

@@ -28,7 +28,7 @@ XMbi IBC IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 
 XMbn NB IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* tail, 9 references for about 0.33 uA, set by the 200 ns decision at ss_cold
+* tail, 9 references for about 0.35 uA, set by the 200 ns decision at ss_cold
 XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 ad=10.8 as=10.8 pd=38.4 ps=38.4
 
 * input pair, large for a 3-sigma offset near 10 mV
@@ -44,17 +44,18 @@ XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 p
 XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* O1 clamp, a diode to VDD that takes the excess of the VREF side
-* It holds O1 about a threshold below VDD, so XMlb never sees the whole supply and O1 moves about
-* 0.3 V to decide. XMsp mirrors its current with a gain of 19, so the trip sits within 1 mV of balance.
+* O1 clamp, a diode to VDD that carries the excess of the VREF side
+* It holds O1 within about a threshold of VDD, so XMlb never sees the whole supply, and O1 has little
+* way to go before XMsp lets X2 fall. XMsp mirrors the clamp with a gain of 19, so the trip sits within
+* 1 mV of balance.
 XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* hysteresis, a tenth of the tail into the tap side while PEN is low
+* hysteresis, about 8% of the tail into the tap side while PEN is low
 XMh DA NB HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=4 ad=1.008 as=1.008 pd=4.56 ps=4.56
 XMhs HS PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* second stage, the clamp's mirror against about 0.15 uA of sink
-* The sink is short for a small X2, so its current follows NB only roughly.
+* second stage, the clamp's mirror against about 0.23 uA of sink, drawn only while pumping
+* The sink is short to keep X2 small, so its current follows NB only roughly.
 XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2
 

@@ -60,12 +60,21 @@ tran 10n 250u 0 50n
 let vddv = vecmax(v(vdd))
 let half = vddv / 2
 
+* count PENS falls
+* Stop with an error below three, because the window then holds no whole regulation cycle.
+let low = v(pens) lt $&half
+let points = length(low)
+let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
+if falls lt 3
+  echo "error: $&falls PENS falls in the run, three needed"
+  quit 1
+end
+
 * window: from the second burst's end to the last burst's end
 meas tran t_first when v(pens)=$&half fall=2
 meas tran t_last when v(pens)=$&half fall=last
 
 * time from the second burst's end to the third
-* A run with fewer than three PENS falls has no whole cycle, so this measure fails and voids the run.
 meas tran t_third when v(pens)=$&half fall=3
 let cycle_us = (t_third - t_first) * 1e6
 

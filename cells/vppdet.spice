@@ -2,8 +2,8 @@
 .subckt vppdet VDD VSS VPP VREF IBC PEN
 
 * divider, each PMOS in its own n-well
-* 7.5 um2 of gate each for a 3-sigma VPP spread near 50 mV; at l = 3 a W/L of 0.83 keeps
-* 4 nA at ss_cold and 0.38 uA at ff_hot, because longer devices carry less at the same W/L
+* 7.5 um2 of gate each, so VPP spreads by about 30 mV (1 sigma) over mismatch. At l = 3 a W/L of 0.83
+* keeps 4 nA at ss_cold and 0.38 uA at ff_hot, because longer devices carry less at the same W/L.
 XMd5 N4 N4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=3 ad=1.5 as=1.5 pd=6.2 ps=6.2
 XMd4 N3 N3 N4 N4 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=3 ad=1.5 as=1.5 pd=6.2 ps=6.2
 XMd3 N2 N2 N3 N3 sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=3 ad=1.5 as=1.5 pd=6.2 ps=6.2
@@ -31,12 +31,11 @@ XMnb NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=
 * tail, 9 references for about 0.35 uA, set by the 200 ns decision at ss_cold
 XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 ad=10.8 as=10.8 pd=38.4 ps=38.4
 
-* input pair, large for a 3-sigma offset near 10 mV
+* input pair, large for a 3-sigma offset of about 6 mV at the tap
 XMia CA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMib CB VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* cascodes hold the pair drains a threshold below VDD
-* small to keep O1 light
+* cascodes hold the pair drains a threshold below VDD, small to keep O1 light
 XMca DA VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 

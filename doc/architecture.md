@@ -71,8 +71,57 @@ corner.
 Blocks, ports, budgets, benches and the order of work are those of the first plan: clkgen with both-edge PEN
 sampling and phases parked low; a four-stage cross-coupled pump with 3 pF per branch, boosted transfer PMOS
 gates, 50 to 100 ns bottom-plate edges and each NMOS in its own deep n-well tied to the stage input; the 100 pF
-reservoir; vppdet's five diode-connected HV PMOS with equal shunt MIMs, hysteresis below VREF, a 200 ns decision
-at 7 mV of overdrive and a 0.2 uA standing load mirrored from the bias; a self-biased nanoamp reference on
+reservoir; vppdet's five diode-connected HV PMOS with equal shunt MIMs, hysteresis below VREF and a 200 ns decision
+at 7 mV of overdrive; a self-biased nanoamp reference on
 res_xhigh_po with start-up; the floor rail of two wide diode-connected HV PMOS with a MIM to VSS and a nanoamp
 bleed; the break-before-make driver whose pull-up gate is driven by an HV inverter between VPP and VFLOOR and whose
 pull-down turns on at least 40 ns after the pull-up was commanded off.
+
+## Silicon repairs
+
+The first circuit met its rows on the schematic, but three of its choices do not hold on silicon or over
+mismatch. This section gives the changes that followed, block by block.
+
+### Pump switches on fixed timing
+
+On silicon a pump drain junction that conducts sends most of its current to substrate through the kit's
+vertical PNP (p+ drain, n-well, substrate), which the PMOS model alone returns to the well. A switch whose gate
+comes from another flying node turns on only after its drain has crossed its source, so every switch gate of
+the pump is now kicked from the fast predriver phases, and each switch changes state before its plate starts to
+move. The transfer PMOS gate (G) is kicked 0.9 VDD below the stage output by a 0.2 pF MIM from P1B or P2B and is
+restored by a cross-coupled PMOS pair on the stage output. The NMOS gate (H) is kicked 0.9 VDD above the stage
+input from the fall of its own plate to its next rise, so both NMOS of a stage conduct in the non-overlap gap,
+and it is reset during its own phase by a small NMOS whose gate (K) is kicked from PH1 or PH2. The transfer
+PMOS are 10 um wide.
+
+Because the plates never overlap, a falling flying node draws its charge from its own stage input, not from a
+rising node. A 12 pF MIM on each stage input (V2, V3, V4) holds that dip to about 0.3 V. The pump bench measures
+every drain junction against its own well at eight rail levels from VDD to 5.25 V, and two benches place the
+vertical PNP at every transfer PMOS drain: the pump bench with the rail held at 3, 4 and 4.75 V, and a
+whole-circuit start-up.
+
+### Detector with a clamped first stage
+
+With the tap far below VREF, the first stage's mirror gave the VREF side no current and its output fell to VSS,
+which put the whole supply across a 1.8 V load device. A diode-connected HV PMOS from VDD to the first-stage
+output now carries the VREF side's excess current, and the second-stage PMOS mirrors it with a gain of 19, so the
+second stage compares currents and the output swings little before it trips. The tail is 0.35 uA at tt.
+
+The divider PMOS are 2.5 x 3 um, 6.25 times the former gate area, because mismatch spread VPP by 59 mV (one
+sigma). Their W/L rose from 0.3 to 0.83, since longer devices at the same W/L fall below the 3 nA floor at ss_cold.
+The standing load is removed: the level shifter's refresh and the divider drain VPP by about 0.12 uA at
+ss_cold, which bounds the zero-load regulation cycle to about 31 us.
+
+### The drawn high-voltage core
+
+hvcore holds lshift, floor and bbmdrv in one drawn cell. The driver has supply pins of its own (VDDDRV,
+VPPDRV), joined to VDD and VPP in the top level, so that the level shifter's energy is taken on its own pins.
+The coupling capacitors are sized against the extracted load of the latch nodes, so that the coupling ratio
+stays at 0.75 or more on the drawn cell. The bias cell is drawn too, because it feeds the floor bleed in the
+hvcore benches, and those run on extracted netlists only when every cell in them is drawn.
+
+### Power
+
+The measured split at tt with 1 uA load (power split bench) is pump 10.4 uW, clkgen 1.0 uW, detector 1.0 uW
+(0.56 uA from VDD), bias 0.24 uW and hvcore 0.40 uW from VDD. From VPP the detector draws about 60 nA and hvcore
+about 95 nA.

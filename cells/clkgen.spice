@@ -77,7 +77,8 @@ XMo2p PH2 A2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5.04 l=0.5 ad=3.024 as=3.02
 XMo2n PH2 A2B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.52 l=0.5 ad=1.512 as=1.512 pd=6.24 ps=6.24 $ pump predriver gate, 5 ns edge
 
 * non-overlap delay from PH1
-* The RC copies the pump's plate edge (driver, xhigh poly, MIM), so the gap follows the edge over the corners.
+* The RC is xhigh poly into a MIM while the plate edge is high poly into a MIM, so the two track only as far
+* as the two poly sheets do. The crossings of R and C against the transistors keep a gap of 14 ns or more.
 * Only the falling edge is delayed. A PMOS sets the RC node as soon as the phase rises, and the sense
 * inverter is balanced, because a skewed trip moved the gap by a factor of two between ss_cold and ff_hot.
 XMd1ap S1A PH1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88 $ logic size

@@ -1,13 +1,14 @@
 # Olaboost build and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD := build
 IVERILOG ?= iverilog
 
 RTL := rtl/tmctl.sv
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 
-.PHONY: all rtl system plots test unit clean
+.PHONY: all rtl system plots layout layout-png test unit clean
 
 all: system
 
@@ -30,6 +31,24 @@ plots: system
 	  --title "Start-up and eight input edges, tt, 1 uA load (system bench)"
 	$(PYTHON) tools/plot_waves.py $(WAVES) doc/img/edges.png --zoom 205 245 \
 	  --title "Eight input edges 4 us apart, tt (system bench)"
+
+# hvcore layout from the kit's device generators and the placement script
+DEVICES := $(BUILD)/devices
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/hvcore.gds
+
+$(DEVICES)/devices.done: layout/devices.tcl
+	mkdir -p $(DEVICES)
+	cd $(DEVICES) && DEVICE_DIR=$(CURDIR)/$(DEVICES) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/devices.tcl
+	touch $@
+
+$(BUILD)/gds/hvcore.gds: layout/hvcore.py $(DEVICES)/devices.done
+	DEVICE_DIR=$(DEVICES) LAYOUT_GDS=$@ $(PYTHON_EXE) layout/hvcore.py
+
+# Picture of the drawn cell for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/hvcore.gds doc/img/hvcore_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

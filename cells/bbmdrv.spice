@@ -37,14 +37,4 @@ XMnd4 ND DL4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504
 * pull-down
 * matches the pull-up
 XMdn OUT ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-
-* wire loads
-CwG G VSS 3f
-CwOUT OUT VSS 5f
-CwDL1 DL1 VSS 1f
-CwDL2 DL2 VSS 1f
-CwDL3 DL3 VSS 1f
-CwDL4 DL4 VSS 1f
-CwND1 ND1 VSS 1f
-CwND ND VSS 3f
 .ends bbmdrv

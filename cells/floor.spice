@@ -10,9 +10,4 @@ XMd2 VFLOOR VFLOOR MID MID sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.7 ad=1.2 as=1.2 
 * hold capacitor, bottom plate on VFLOOR
 * 5 pF keeps each flip and refresh well under 0.1 V of floor movement
 XCf VSS VFLOOR sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-CbCf VFLOOR VSS 100f
-
-* wire loads
-CwMID MID VSS 1f
-CwVFLOOR VFLOOR VSS 5f
 .ends floor

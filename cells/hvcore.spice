@@ -10,9 +10,4 @@
 Xls VDD VSS VPP IBF CLK EN IN A INT INTD lshift
 Xfl VPP VSS IBF floor
 Xdrv VDDDRV VSS VPPDRV IBF A INT INTD OUT bbmdrv
-
-* wire loads between the sub-blocks
-CwA A VSS 3f
-CwINT INT VSS 3f
-CwINTD INTD VSS 3f
 .ends hvcore

@@ -25,9 +25,7 @@ XMpb2 PB INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2
 * coupling capacitors, top plate on the latch node
 * coupling ratio 0.79 against the latch node load
 XCa A PA sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-CbCa PA VSS 0.52f
 XCb B PB sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-CbCb PB VSS 0.52f
 
 * latch between VPP and VFLOOR
 * long PMOS sources under half the pull-down current at ss_cold
@@ -105,35 +103,4 @@ XMpd1 A GA SA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps
 XRpd1 SA VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=17
 XMpd2 B GB SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XRpd2 SB VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=17
-
-* wire loads
-CwINTN INTN VSS 1f
-CwEN1 EN1 VSS 1f
-CwINT INT VSS 3f
-CwINTX INTX VSS 3f
-CwPA PA VSS 3f
-CwPB PB VSS 3f
-CwA A VSS 1f
-CwB B VSS 1f
-CwDI1 DI1 VSS 1f
-CwINTD INTD VSS 3f
-CwINTDN INTDN VSS 1f
-CwCLKN CLKN VSS 1f
-CwCLKB CLKB VSS 1f
-CwDC1 DC1 VSS 1f
-CwCLKDN CLKDN VSS 1f
-CwRN RN VSS 3f
-CwRF1 RF1 VSS 1f
-CwYA YA VSS 1f
-CwSA1 SA1 VSS 1f
-CwGAN GAN VSS 1f
-CwSA2 SA2 VSS 1f
-CwGA GA VSS 3f
-CwYB YB VSS 1f
-CwSB1 SB1 VSS 1f
-CwGBN GBN VSS 1f
-CwSB2 SB2 VSS 1f
-CwGB GB VSS 3f
-CwSA SA VSS 1f
-CwSB SB VSS 1f
 .ends lshift

@@ -130,17 +130,17 @@ DRIVER = [
     ("Cdl4", "mim_6", "DL4", "VSS", 1, 1),
 ]
 
-# Floor capacitor: 50 x 50 um as nine units, top plate on VSS, bottom plate on VFLOOR
 FLOOR = [
     ("Md1", "pmos_w2_l0p7", "VPP", "MID", "MID", "VPP"),
     ("Md2", "pmos_w2_l0p7", "MID", "IBF", "IBF", "MID"),
-    ("Cf", "mim_16p665", "VSS", "IBF", 3, 3),
 ]
+
+# Floor capacitor below the row: 50 x 50 um as nine units, top plate on VSS, bottom plate on VFLOOR
+FLOOR_CAP = ("Cf", "mim_16p665", "VSS", "IBF", 9, 1)
 
 # Clearances between item outlines
 GAP = 1.2
 GAP_WELLS = 2.2
-GAP_DEEP_WELL = 4.2
 
 # Deep n-well: n-well ring, its tap, and room around the devices inside
 DNW_NW_OUT = 0.4
@@ -348,8 +348,6 @@ class Item:
 
 
 def gap(left, right):
-    if "dnw" in (left, right):
-        return GAP_DEEP_WELL
     if left == right == "pmos":
         return GAP_WELLS
     return GAP
@@ -384,6 +382,8 @@ place_row(build(CLOCK + STEER_A + LATCH_LEFT))
 
 # Latch PMOS on both sides of the deep n-well, their n-wells merged with its VPP ring
 place_row(build([LATCH_PMOS]))
+
+# Deep n-well around the VFLOOR p-well
 well_left = x
 inside = build(VFLOOR_WELL)
 height = max(item.outline.height() for item in inside)
@@ -420,13 +420,14 @@ for k in range(1, count_y):
     py = centre.bottom + 0.3 + k * (centre.height() - 0.6) / count_y
     square(LICON, centre.left, py, 0.17)
     square(LICON, centre.right, py, 0.17)
-ring_pin = db.DPoint(centre.left + 0.3, centre.top)
-square(MCON, ring_pin.x, ring_pin.y, 0.17)
-square(MET1, ring_pin.x, ring_pin.y, 0.32)
-row[-1].pins.append(("VPP", ring_pin, "via1"))
+for ring_pin in (db.DPoint(centre.left + 0.3, centre.top), db.DPoint(centre.right - 0.3, centre.top)):
+    square(MCON, ring_pin.x, ring_pin.y, 0.17)
+    square(MET1, ring_pin.x, ring_pin.y, 0.32)
+    row[-1].pins.append(("VPP", ring_pin, "via1"))
+
+# Abut the mirrored latch PMOS to the ring, then the rest of the row
 previous = None
 place_row(build([LATCH_PMOS_MIRRORED]))
-
 place_row(build(LATCH_RIGHT + INPUT + INT_LOADS + STEER_B + INPUT_DELAY + DRIVER + FLOOR))
 
 # One high-voltage marker over the whole row
@@ -435,6 +436,28 @@ for item in row:
     outline += item.outline
 outline += well
 box(HVI, outline.left - 0.5, outline.bottom - 0.5, outline.right + 0.5, outline.top + 0.5)
+
+# Floor capacitor under the right end of the row, its plates brought up through gaps in the row
+floor = Item(FLOOR_CAP)
+width = floor.outline.width()
+above = [item.outline.bottom for item in row if item.outline.right > outline.right - width]
+floor.place(outline.right - width, min(above) - 2.0 - floor.outline.height())
+gaps = [(left.outline.right + right.outline.left) / 2 for left, right in zip(row, row[1:])
+        if right.outline.left - left.outline.right >= 1.0]
+(top_plate, top_point, _), (bottom_plate, bottom_point, _) = floor.pins
+floor.pins = []
+top_column = max(gap for gap in gaps if gap < top_point.x - 1.0)
+bottom_column = min((gap for gap in gaps if gap > top_point.x + 1.0), key=lambda gap: abs(gap - bottom_point.x))
+bottom_jog = bottom_point.y + 1.2
+for point in (top_point, bottom_point):
+    square(VIA2, point.x, point.y, 0.2)
+    rect(MET2, point.x, point.y, 0.28, 0.37)
+box(MET2, top_column, top_point.y - 0.14, top_point.x, top_point.y + 0.14)
+box(MET2, bottom_point.x - 0.14, bottom_point.y, bottom_point.x + 0.14, bottom_jog + 0.14)
+box(MET2, bottom_column, bottom_jog - 0.14, bottom_point.x + 0.14, bottom_jog + 0.14)
+floor.pins.append((top_plate, db.DPoint(top_column, top_point.y), "met2"))
+floor.pins.append((bottom_plate, db.DPoint(bottom_column, bottom_jog), "met2"))
+row.append(floor)
 
 # Tracks in the channel, one per net
 nets = {}
@@ -459,6 +482,23 @@ for net in order:
     track_y[net] = y
     y += LATCH_PITCH if net in LATCH else TRACK_PITCH
 
+
+def free_column(x, taken):
+    while any(abs(x - other) < 0.4 for other in taken):
+        x += 0.05
+    return x
+
+
+# Shield each latch node's track with li on its own plate, so that the track couples to the plate
+for node, plate in (("A", "PA"), ("B", "PB")):
+    xs = [point.x for point, kind in nets[node]]
+    taken = [point.x for net in order if net != plate for point, kind in nets[net]]
+    contact = db.DPoint(free_column(max(xs) + 0.7, taken), track_y[node])
+    box(LI, min(xs) - 0.5, contact.y - 0.3, contact.x + 0.3, contact.y + 0.3)
+    square(MCON, contact.x, contact.y, 0.17)
+    square(MET1, contact.x, contact.y, 0.32)
+    nets[plate].append((contact, "via1"))
+
 for net in order:
     points = nets[net]
     y = track_y[net]
@@ -470,7 +510,7 @@ for net in order:
         if kind == "via1":
             square(VIA1, point.x, point.y, 0.15)
             rect(MET2, point.x, point.y, 0.26, 0.32)
-        else:
+        elif kind == "via2":
             square(VIA2, point.x, point.y, 0.2)
             rect(MET2, point.x, point.y, 0.28, 0.37)
         box(MET2, point.x - STUB_WIDTH / 2, point.y, point.x + STUB_WIDTH / 2, y)

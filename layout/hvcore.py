@@ -458,6 +458,7 @@ box(MET2, bottom_column, bottom_jog - 0.14, bottom_point.x + 0.14, bottom_jog + 
 floor.pins.append((top_plate, db.DPoint(top_column, top_point.y), "met2"))
 floor.pins.append((bottom_plate, db.DPoint(bottom_column, bottom_jog), "met2"))
 row.append(floor)
+print(f"hvcore: placed {len(row)} devices in {outline.width():.1f} um of row")
 
 # Tracks in the channel, one per net
 nets = {}

@@ -135,7 +135,8 @@ FLOOR = [
     ("Md2", "pmos_w2_l0p7", "MID", "IBF", "IBF", "MID"),
 ]
 
-# Floor capacitor below the row: 50 x 50 um as nine units, top plate on VSS, bottom plate on VFLOOR
+# Floor capacitor below the row: 50 x 50 um as nine units, because the generator draws at most 30 um a side.
+# Top plate on VSS, bottom plate on VFLOOR.
 FLOOR_CAP = ("Cf", "mim_16p665", "VSS", "IBF", 9, 1)
 
 # Clearances between item outlines
@@ -332,7 +333,7 @@ class Item:
         abs_box(MET4, db.DBox(plate.left, array.top + 0.3,
                               plate.right + (across - 1) * self.pitch[0], array.top + 1.9))
 
-        # top plate down to met2 through an island of met3
+        # bring the top plate down to met2 through a met3 island
         xc = (plate.left + plate.right) / 2
         yc = array.top + 1.6
         abs_box(MET3, db.DBox(xc - 0.5, yc - 0.3, xc + 0.5, yc + 0.3))
@@ -340,7 +341,7 @@ class Item:
         abs_box(VIA2, db.DBox(xc + 0.1, yc - 0.1, xc + 0.3, yc + 0.1))
         self.pins.append((top_net, self.trans * db.DPoint(xc + 0.2, yc), "via2"))
 
-        # bottom plate down to met2 beside the top-right unit's capm
+        # take the bottom plate down to met2 beside the last unit's capm
         xb = (capm.right + unit.right) / 2 - 0.3 + (across - 1) * self.pitch[0]
         yb = array.top - 0.4
         abs_box(VIA2, db.DBox(xb - 0.1, yb - 0.1, xb + 0.1, yb + 0.1))
@@ -380,10 +381,10 @@ def place_row(items):
 
 place_row(build(CLOCK + STEER_A + LATCH_LEFT))
 
-# Latch PMOS on both sides of the deep n-well, their n-wells merged with its VPP ring
+# Place the latch PMOS against the deep n-well, their n-wells merged with its VPP ring
 place_row(build([LATCH_PMOS]))
 
-# Deep n-well around the VFLOOR p-well
+# Draw the deep n-well around the VFLOOR p-well
 well_left = x
 inside = build(VFLOOR_WELL)
 height = max(item.outline.height() for item in inside)
@@ -402,7 +403,7 @@ box(DNWELL, deep.left, deep.bottom, deep.right, deep.top)
 hole = deep.enlarged(-DNW_NW_IN, -DNW_NW_IN)
 top.shapes(NWELL).insert(ring_region(well, hole))
 
-# n-tap ring on the n-well ring, tied to VPP
+# Tie the n-well ring to VPP with an n-tap ring
 middle = (DNW_NW_IN - DNW_NW_OUT) / 2
 tap_outer = deep.enlarged(-middle + 0.205, -middle + 0.205)
 tap_inner = deep.enlarged(-middle - 0.205, -middle - 0.205)
@@ -430,14 +431,14 @@ previous = None
 place_row(build([LATCH_PMOS_MIRRORED]))
 place_row(build(LATCH_RIGHT + INPUT + INT_LOADS + STEER_B + INPUT_DELAY + DRIVER + FLOOR))
 
-# One high-voltage marker over the whole row
+# Cover the row with one high-voltage marker
 outline = db.DBox()
 for item in row:
     outline += item.outline
 outline += well
 box(HVI, outline.left - 0.5, outline.bottom - 0.5, outline.right + 0.5, outline.top + 0.5)
 
-# Floor capacitor under the right end of the row, its plates brought up through gaps in the row
+# Put the floor capacitor under the right end of the row and bring its plates up through gaps in the row
 floor = Item(FLOOR_CAP)
 width = floor.outline.width()
 above = [item.outline.bottom for item in row if item.outline.right > outline.right - width]
@@ -460,14 +461,14 @@ floor.pins.append((bottom_plate, db.DPoint(bottom_column, bottom_jog), "met2"))
 row.append(floor)
 print(f"hvcore: placed {len(row)} devices in {outline.width():.1f} um of row")
 
-# Tracks in the channel, one per net
+# Collect the pins of each net
 nets = {}
 for item in row:
     for net, point, kind in item.pins:
         nets.setdefault(net, []).append((point, kind))
 
 
-# Latch nodes lowest and apart, then the input path, other signals by span, supplies on top
+# Stack one track per net: latch nodes lowest and apart, then the input path, other signals by span, supplies on top
 def span(net):
     xs = [point.x for point, kind in nets[net]]
     return max(xs) - min(xs)

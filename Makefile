@@ -32,23 +32,24 @@ plots: system
 	$(PYTHON) tools/plot_waves.py $(WAVES) doc/img/edges.png --zoom 205 245 \
 	  --title "Eight input edges 4 us apart, tt (system bench)"
 
-# hvcore layout from the kit's device generators and the placement script
+# hvcore and bias layouts from the kit's device generators and the placement scripts
 DEVICES := $(BUILD)/devices
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/gds/hvcore.gds
+layout: $(BUILD)/gds/hvcore.gds $(BUILD)/gds/bias.gds
 
 $(DEVICES)/devices.done: layout/devices.tcl
 	mkdir -p $(DEVICES)
 	cd $(DEVICES) && DEVICE_DIR=$(CURDIR)/$(DEVICES) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/devices.tcl
 	touch $@
 
-$(BUILD)/gds/hvcore.gds: layout/hvcore.py $(DEVICES)/devices.done
-	DEVICE_DIR=$(DEVICES) LAYOUT_GDS=$@ $(PYTHON_EXE) layout/hvcore.py
+$(BUILD)/gds/%.gds: layout/%.py layout/flow.py $(DEVICES)/devices.done
+	DEVICE_DIR=$(DEVICES) LAYOUT_GDS=$@ $(PYTHON_EXE) layout/$*.py
 
-# Picture of the drawn cell for the documents
+# Pictures of the drawn cells for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/hvcore.gds doc/img/hvcore_layout.png
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/bias.gds doc/img/bias_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -45,24 +45,7 @@ XMsd SU NG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=
 
 * couple SU to a fast supply ramp, because the long pull-up alone takes microseconds
 XCsu SU VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-CbCsu VDD VSS 2.56f
 
 * start-up injector, long to limit the kick
 XMsi PG SU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.252 as=0.252 pd=2.04 ps=2.04
-
-* wire loads
-CwNG NG VSS 3f
-CwPG PG VSS 3f
-CwNR NR VSS 1f
-CwNRM NRM VSS 1f
-CwSU SU VSS 1f
-CwS1 S1 VSS 1f
-CwS2 S2 VSS 1f
-CwS3 S3 VSS 1f
-CwS4 S4 VSS 1f
-CwS5 S5 VSS 1f
-CwS6 S6 VSS 1f
-CwS7 S7 VSS 1f
-CwS8 S8 VSS 1f
-CwS9 S9 VSS 1f
 .ends bias

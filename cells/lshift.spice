@@ -23,9 +23,10 @@ XMpb1 PB INT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2
 XMpb2 PB INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * coupling capacitors, top plate on the latch node
-* coupling ratio 0.79 against the latch node load
-XCa A PA sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-XCb B PB sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+* 6 x 6 um for a coupling ratio of 0.77 to 0.81 against the extracted node load of about 21 fF;
+* 3.6 x 3.6 um gave 0.5 to 0.65 on the drawn node and no flip from the kick at ss_cold.
+XCa A PA sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCb B PB sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * latch between VPP and VFLOOR
 * long PMOS sources under half the pull-down current at ss_cold
@@ -97,10 +98,11 @@ XMsb9 GB GBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2
 XMsb10 GB GBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * pulsed pull-downs with degenerated sources
-* The 100 kohm source resistor limits the current to about (VDD - Vgs)/R, 5 to 10 uA,
-* so a refresh on a right latch takes 0.08 to 0.11 pC from VFLOOR.
+* The 50 kohm source resistor limits the current to about (VDD - Vgs)/R, 10 to 20 uA.
+* A refresh must discharge Cc and the drawn node load, about 100 fF, so 100 kohm left a wrong
+* latch standing at every corner once Cc was sized for the extracted node.
 XMpd1 A GA SA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XRpd1 SA VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=17
+XRpd1 SA VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=9
 XMpd2 B GB SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-XRpd2 SB VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=17
+XRpd2 SB VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=9
 .ends lshift

@@ -1,7 +1,8 @@
-# hvcore layout picture
+# Layout picture
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 source, target = sys.argv[1], sys.argv[2]
@@ -22,5 +23,11 @@ hidden = {(75, 20), (93, 44), (94, 20), (125, 20), (235, 4), (95, 20), (79, 20),
 for node in view.each_layer():
     if (node.source_layer, node.source_datatype) in hidden:
         node.visible = False
-view.save_image(target, 1600, 300)
+
+# Size the image to the cell, at most 1100 pixels on its longer side
+layout = db.Layout()
+layout.read(source)
+bbox = layout.top_cell().dbbox()
+scale = 1100 / max(bbox.width(), bbox.height())
+view.save_image(target, round(bbox.width() * scale), round(bbox.height() * scale))
 print(f"wrote {target}")

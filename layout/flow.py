@@ -383,7 +383,7 @@ class Band:
         return pins
 
 
-def build(name, bands, ports, order, supplies, pairs=(), extra_items=()):
+def build(name, bands, ports, order, supplies):
     """Stack the bands bottom up, give each net a track in each band it touches, and join bands at the sides."""
     start(name)
 
@@ -398,7 +398,7 @@ def build(name, bands, ports, order, supplies, pairs=(), extra_items=()):
         shift = axis - band.axis()
         band.place(shift, 0)
 
-    # note every net's bands, and the capacitor plates that drop to a lower band
+    # note every net's bands, and the plates and gates that drop to a lower band
     homes = {}
     for number, band in enumerate(bands):
         for net, point, kind in band.pins():
@@ -421,13 +421,8 @@ def build(name, bands, ports, order, supplies, pairs=(), extra_items=()):
         counts[side] += 1
         return xmin - offset if side == 0 else xmax + offset
 
-    # mirrored pairs take the same column on each side
-    for left_net, right_net in pairs:
-        if len(homes.get(left_net, ())) > 1 and len(homes.get(right_net, ())) > 1:
-            risers[left_net] = column(0)
-            risers[right_net] = column(1)
     for net in sorted(homes, key=lambda n: (order.index(n) if n in order else len(order), n)):
-        if len(homes[net]) < 2 or net in risers:
+        if len(homes[net]) < 2:
             continue
         xs = [point.x for band in bands for pin_net, point, kind in band.pins() if pin_net == net]
         risers[net] = column(0 if sum(xs) / len(xs) < axis else 1)
@@ -490,8 +485,6 @@ def build(name, bands, ports, order, supplies, pairs=(), extra_items=()):
     for band in bands:
         for item in band.items:
             item.draw()
-    for item in extra_items:
-        item.draw()
 
     # draw tracks, stubs and vias
     stubs = []
@@ -552,8 +545,6 @@ def build(name, bands, ports, order, supplies, pairs=(), extra_items=()):
     for band in bands:
         for item in band.items:
             outline += item.outline
-    for item in extra_items:
-        outline += item.outline
     outline += db.DBox(xmin - RISER_MARGIN - left_count * RISER_PITCH, 0,
                        xmax + RISER_MARGIN + right_count * RISER_PITCH, y)
     box(HVI, outline.left - 0.5, outline.bottom - 0.5, outline.right + 0.5, outline.top + 0.5)

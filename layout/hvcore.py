@@ -5,7 +5,7 @@ import flow
 from flow import Band, Well
 
 OUTPUT = os.environ.get("LAYOUT_GDS", "build/gds/hvcore.gds")
-COUPLING = os.environ.get("COUPLING_CELL", "mim_6")
+COUPLING = "mim_6"
 
 PORTS = "VDD VSS VPP VDDDRV VPPDRV CLK EN IN IBF OUT".split()
 SUPPLIES = "VDD VDDDRV VPP VPPDRV IBF VSS".split()
@@ -139,15 +139,14 @@ bands = [
     Band("clock", CLOCK),
     Band("input", INPUT, axis_after="Mdi4"),
     Band("drivers", DRIVERS, axis_after="Min3"),
+    # A and B cross over the axis, A on met2 and B on met3, the one place where the halves differ
     Band("core", CORE, split={"A": flow.MET2, "B": flow.MET3}, centre="Mla3"),
 ]
 
 # Take each plate and each pull-down gate straight down to its driver's track
 core = bands[-1]
 for item in core.items:
-    if getattr(item, "name", None) in ("Ca", "Cb"):
-        item.drop = (item.nets[1], len(bands) - 2)
-    if getattr(item, "name", None) in ("Mpd1", "Mpd2"):
+    if getattr(item, "name", None) in ("Ca", "Cb", "Mpd1", "Mpd2"):
         item.drop = (item.nets[1], len(bands) - 2)
 
 flow.build("hvcore", bands, PORTS, ORDER, SUPPLIES)

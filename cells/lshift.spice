@@ -98,7 +98,7 @@ XMsb9 GB GBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2
 XMsb10 GB GBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * pulsed pull-downs with degenerated sources
-* The 50 kohm source resistor limits the current to about (VDD - Vgs)/R, 10 to 20 uA.
+* The 50 kohm source resistor limits the current to about (VDD - Vgs)/R, roughly 10 to 25 uA.
 * A refresh must discharge Cc and the drawn node load, about 100 fF, so 100 kohm left a wrong
 * latch standing at every corner once Cc was sized for the extracted node.
 XMpd1 A GA SA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2

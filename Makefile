@@ -1,13 +1,14 @@
 # Olaboost build and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BUILD := build
 IVERILOG ?= iverilog
 
 RTL := rtl/tmctl.sv
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 
-.PHONY: all rtl system plots test unit crossings clean
+.PHONY: all rtl system plots layout layout-png test unit crossings clean
 
 all: system
 
@@ -31,11 +32,30 @@ plots: system
 	$(PYTHON) tools/plot_waves.py $(WAVES) doc/img/edges.png --zoom 205 245 \
 	  --title "Eight input edges 4 us apart, tt (system bench)"
 
+# hvcore and bias layouts from the kit's device generators and the placement scripts
+DEVICES := $(BUILD)/devices
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/gds/hvcore.gds $(BUILD)/gds/bias.gds
+
+$(DEVICES)/devices.done: layout/devices.tcl
+	mkdir -p $(DEVICES)
+	cd $(DEVICES) && DEVICE_DIR=$(CURDIR)/$(DEVICES) magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/devices.tcl
+	touch $@
+
+$(BUILD)/gds/%.gds: layout/%.py layout/flow.py $(DEVICES)/devices.done
+	DEVICE_DIR=$(DEVICES) LAYOUT_GDS=$@ $(PYTHON_EXE) layout/$*.py
+
+# Pictures of the drawn cells for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/hvcore.gds doc/img/hvcore_layout.png
+	$(PYTHON_EXE) layout/picture.py $(BUILD)/gds/bias.gds doc/img/bias_layout.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # Everything CI runs
-test: rtl unit
+test: rtl layout unit
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

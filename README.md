@@ -75,6 +75,9 @@ has failures that are all on the pending list, `signoff/pending`, and is not sig
 | `make` | Builds the test counter for co-simulation and runs the whole circuit at typical (the system bench), printing its figures |
 | `make test` | Runs everything that CI runs: unit tests of the measurement scripts and `signoff run`, which also compares the locked limits, on each configuration in `signoff/` |
 | `make plots` | Redraws the plots in `doc/img/` from the typical system run |
+| `make layout` | Draws hvcore and bias into `build/gds/` from the kit's device generators and the klayout.db scripts in `layout/` |
+| `make layout-png` | Redraws `doc/img/hvcore_layout.png` from the drawn hvcore |
+| `make crossings` | Runs the block benches at the crossings of the ranges (`crossings/crossings.toml`), outside CI |
 
 `.ci/run` installs the packages that the build uses, then calls `make test` and prints the pending list. It
 fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` needs matplotlib, which CI does not install.
@@ -84,9 +87,11 @@ fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` needs matplotlib, w
 | folder | contents |
 |---|---|
 | `cells/` | One SPICE subcircuit per block and the top level `olaboost`, written by hand except the pump's reservoir array, which `tools/gen_pump_caps.py` types out |
+| `layout/` | Device generation for Magic and the klayout.db scripts that draw hvcore and bias |
+| `crossings/` | The configuration of the crossings run, which CI does not run |
 | `benches/` | Plain ngspice decks: whole-circuit benches and block benches |
 | `rtl/`, `tb/` | The test-mode counter in SystemVerilog and its co-simulation wrapper |
 | `tools/` | Measurement scripts (duty cycle, device stress), the plot script and the reservoir array generator |
-| `tests/` | Unit tests of the measurement scripts, with their own inputs in `tests/cases/` |
+| `tests/` | Unit tests of the measurement scripts, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, copies of the locked limits and the pending list |
 | `doc/` | Datasheet, architecture, design review and design notes |

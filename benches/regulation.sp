@@ -28,7 +28,9 @@ Xdut vdd 0 clk en in vref vpp out pens olaboost
 .control
 set num_threads=1
 save v(vpp) v(pens) v(vdd) i(VDD) i(Vload)
-tran 10n 250u 0 50n
+
+* run 160 us, about four zero-load regulation cycles of 31 to 35 us
+tran 10n 160u 0 50n
 let vddv = vecmax(v(vdd))
 let half = vddv / 2
 

@@ -37,8 +37,22 @@ coupled in from the other branch and read 202 ns. Each 90% crossing is now paire
 the bench prints the slowest and the fastest edge.
 
 **Drain forward bias at low VPP.** With the gate taken from the stage below, the PMOS overdrive is about two
-steps. At VPP = 3.0 V a step is 0.3 V, so the stage-2 flying node rises 0.98 V above V3 before its PMOS carries the
-current (0.64 V at 4.0 V, 0.27 V at 4.75 V, pump_block at tt). This is open and stands on the pending list.
+steps. At VPP = 3.0 V a step is 0.3 V, so the stage-2 flying node rose 0.98 V above V3 before its PMOS carried the
+current (0.64 V at 4.0 V, 0.27 V at 4.75 V, pump_block at tt), and an NMOS drain fell 0.68 V below its p-well. The
+simulator returns that current to the well. With the kit's vertical PNP at each transfer PMOS drain (pump_pnp),
+the first pump sent 11.9 uA to substrate at VPP 3 V and delivered 0.85 pC per clock, and a whole-circuit start-up
+stalled near 2 to 2.5 V. Every switch gate is now kicked from the fast predriver phases, so each switch changes
+state before its plate moves. The first try with boosted gates alone still gave 1032 mV on a PMOS drain and
+729 mV on an NMOS drain at VPP 4 V, because a flying node falls alone in the non-overlap gap and drags its stage
+input down by half the plate swing. A 9 pF MIM on each stage input left 419 mV at VPP = VDD, and 9 pF with 10 um
+transfer PMOS and a few ns of delay on the plate drivers left 394 mV at ff_hot, with a crowbar current of about
+4 uA in the delay chain. Reservoirs tapered from 12 to 3 pF gave 661 mV, because the dips must match from stage to
+stage. The pump now has 12 pF on each stage input and 10 um transfer PMOS, and the worst drain is 308 mV at tt,
+293 mV at ss_cold and 328 mV at ff_hot (at VPP = VDD, pump_block). The cost is 36 pF of MIM and about 0.3 uW at tt.
+
+**Plate gap after the boosted gates.** A rising plate now jumps by about one stage step when its PMOS turns on,
+so its 10% point comes earlier. The least gap between one plate's fall and the other's rise fell from 12.6 to
+8.4 ns at ff_hot (clkgen_block). It stays positive at every corner and crossing.
 
 ## Detector and bias
 
@@ -66,6 +80,30 @@ tail brought the rising decision to 144 ns at tt and ss_cold.
 supply ramp, because its drain sat low while the tail was still off. A small g5v0d10v5 PMOS now holds that node at
 VDD until the bias is ready, and the worst figure on any 1.8 V device in that run is 1.79 V.
 
+**First-stage output at VSS.** With the tap far below VREF, the mirror diode carried no current, so the mirror
+gave the VREF side nothing and the tail pulled the first-stage output to 0 V. The 1.8 V load then saw 1.9798 V at
+ff_hot (stress bench), which a g5v0d10v5 pull-up held off only until the bias was ready. A diode-connected HV
+PMOS from VDD to that output now carries the VREF side's excess current, so the output stays within a threshold
+of VDD, and the second-stage PMOS mirrors it with a gain of 19. A replica second stage on an HV mirror load (376 ns
+at tt) and a VDD-tracking diode clamp (175 ns at tt) were tried first and were too slow, because the output had
+to travel 0.35 to 0.6 V to the second stage's trip.
+
+**Divider over mismatch.** Mismatch spread VPP by 59 mV (one sigma, tt, 20 samples) with 0.6 x 2 um divider PMOS.
+Longer devices at the same W/L carry less current (1.8 x 6 um gave 1.8 nA at ss_cold, 1.2 x 4 um 3.13 nA), so the
+divider is 2.5 x 3 um, which draws 4.2 nA at ss_cold and 384 nA at ff_hot (detector_block) and spreads VPP by 28
+to 31 mV.
+
+**Delay measured from the tap crossing.** Timing the decision from the tap crossing its 7 mV point failed in two
+ways. At ff_hot the AC ratio is 2% low, so the tap crept over that point after the comparator had tripped and the
+bench read -12.6 ns. At ss_cold the supply ramp kicks the tap about 6 mV through the input pair and the divider
+needs about 150 us to settle, so the nominal 7 mV step was 13 mV of overdrive. The detector bench now holds 200 us,
+measures the DC and AC ratios, sizes each step to land the tap 7 mV past the trip, and times from the middle of
+the step.
+
+**Standing load.** The 0.2 uA standing load on VPP was removed. The level shifter's refresh and the divider keep
+the zero-load drain from VPP above 0.1 uA at ss_cold (power_split), and the regulation bench stops with an error
+when PENS falls fewer than three times.
+
 ## Level shifter, floor and driver
 
 **Refresh too weak.** The first refresh did not flip a wrong latch at tt, because its 228 kohm source resistor let
@@ -85,6 +123,23 @@ ss_cold rose to 2.1 V, which still leaves 0.40 V of flip margin.
 The delay capacitors in bbmdrv were enlarged from 4x4 to 6x6 um, which gives 56 ns. On a rising input the pull-down
 turned off only 0.4 ns before the pull-up turned on, so the NMOS of the pull-up gate's inverter was lengthened to
 2 um, which leaves 1.6 ns.
+
+**Coupling ratio on the drawn core.** The first drawn core, with 3.6 um coupling capacitors in one long row of
+devices, loaded each latch node with about 21 fF, where the schematic had estimated 1 to 4 fF. The coupling ratio
+fell to 0.5 to 0.65, the kick no longer flipped the latch at ss_cold, and the refresh finished the flip: 40.6 ns
+(lsdelay, ss_cold, VPP 5.25 V, extracted). The core is now drawn in bands around the latch, and the coupling
+capacitors are 6 x 6 um, which gives a ratio of 0.72 to 0.82 on the extracted netlist.
+
+**Refresh too weak for the larger capacitors.** With 6 x 6 um capacitors a refresh must discharge about 100 fF,
+and the 100 kohm source resistor left a wrong latch standing (the first edge read 2004.9 ns at tt). The resistor is
+now 50 kohm (l = 9 um), and each refresh draws 0.19 to 0.24 pC from VPP (floor_block).
+
+**Pull-down gate late behind the plate.** Edges that arrived in the second half of the refresh pulse took 17 ns at
+ss_cold, because the pull-down gates GA and GB carried 16 and 22 fF of wiring and still pulled a node down while
+its plate rose. The gate drivers now sit beside the plate drivers, and the worst delay is 8.1 ns at ss_cold.
+
+**Off-grid shapes.** KLayout's deck flagged off-grid vertices on licon, met1, via and met2, because computed
+centres fell off the 5 nm grid. Every shape and placement is now snapped to 5 nm.
 
 ## Benches
 

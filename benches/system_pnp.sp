@@ -7,10 +7,10 @@ VREF vrefs 0 {vref}
 Rref vrefs vref 1k
 Cref vref 0 1p
 
-* 1 MHz clock and enable
+* 1 MHz clock, enable 30 us after the supply so the disabled state is seen first
 Vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 Rclk clks clk 1k
-Ven ens 0 pwl(0 0 2u 0 2.002u {vdd})
+Ven ens 0 pwl(0 0 32u 0 32.002u {vdd})
 Ren ens en 1k
 
 * input held low
@@ -38,27 +38,31 @@ XQb4 sub vpp xdut.xpump.b4 sky130_fd_pr__pnp_05v5_W0p68L0p68
 set num_threads=1
 save v(vpp) i(Vsub)
 
-* stop a little above 4.75 V, or at 230 us, past the 200 us limit
+* stop a little above 4.75 V, or 230 us after enable, past the 200 us limit
 stop when v(vpp) gt 4.8
 echo running start-up until VPP passes 4.8 V
-tran 10n 230u 0 50n
+tran 10n 262u 0 50n
 
-* enable at 2 us to VPP at 4.75 V
+* enable at 32 us to VPP at 4.75 V
 * A run that never reached 4.75 V reports its end time, which is past the limit.
 let vpp_end = vecmax(v(vpp))
 let t_end = vecmax(time)
-let t_vpp_us = (t_end - 2e-6) * 1e6
+let t_vpp_us = (t_end - 32e-6) * 1e6
 if vpp_end gt 4.75
   meas tran t_up when v(vpp)=4.75 rise=1
-  let t_vpp_us = (t_up - 2e-6) * 1e6
+  let t_vpp_us = (t_up - 32e-6) * 1e6
 else
   echo VPP stopped at $&vpp_end V
   let t_vpp_us = 1000
 end
 
+* substrate current while disabled, over the last 10 us before enable
+meas tran i_off avg i(Vsub) from=20u to=30u
+let i_sub_off_na = abs(i_off) * 1e9
+
 * substrate charge over the start-up
-meas tran q_sub integ i(Vsub) from=0 to=$&t_end
+meas tran q_sub integ i(Vsub) from=32u to=$&t_end
 let q_sub_nc = abs(q_sub) * 1e9
-print t_vpp_us vpp_end q_sub_nc
+print t_vpp_us vpp_end q_sub_nc i_sub_off_na
 .endc
 .end

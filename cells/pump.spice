@@ -150,6 +150,12 @@ XMst2 VDD VDD V2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2
 XMst3 VDD VDD V3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ refills a 3 pF undershoot within the gap
 XMst4 VDD VDD V4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ refills a 3 pF undershoot within the gap
 
+* output clamp
+* With the pump parked both H gates stay high, so stage 4's NMOS hold A4 and B4 at V4. If VPP sits below V4
+* (disabled, or early in start-up) those p+ drains forward-bias into the VPP n-well and the vertical PNP sends
+* the current to substrate. This diode holds VPP above VDD - Vt and is off in regulation.
+XMst5 VDD VDD VPP VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ as the stage-input clamps
+
 * reservoir, 99.5 pF
 * Its bottom plates are on VSS, so they carry no parasitic element.
 * reservoir array begin (tools/gen_pump_caps.py)

@@ -95,7 +95,9 @@ and it is reset during its own phase by a small NMOS whose gate (K) is kicked fr
 PMOS are 10 um wide.
 
 Because the plates never overlap, a falling flying node draws its charge from its own stage input, not from a
-rising node. A 12 pF MIM on each stage input (V2, V3, V4) holds that dip to about 0.3 V. The pump bench measures
+rising node. A 12 pF MIM on each stage input (V2, V3, V4) holds that dip to about 0.3 V. With the pump parked both NMOS gates stay high, so stage 4's flying nodes sit at
+V4; an NMOS diode from VDD holds VPP at VDD less a threshold, as the stage inputs are held, so those drains never
+rise above the output's n-well while the pump is disabled or starting. The pump bench measures
 every drain junction against its own well at eight rail levels from VDD to 5.25 V, and two benches place the
 vertical PNP at every transfer PMOS drain: the pump bench with the rail held at 3, 4 and 4.75 V, and a
 whole-circuit start-up.

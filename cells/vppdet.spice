@@ -53,11 +53,10 @@ XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2
 XMh DA NB HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.75 l=4 ad=1.05 as=1.05 pd=4.7 ps=4.7
 XMhs HS PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* second stage, the clamp's mirror against about 0.3 uA of sink, drawn only while pumping
-* The sink was widened from 3 to 4 um, because a mismatch sample at ss_cold took 233 ns to decide.
+* second stage, the clamp's mirror against about 0.23 uA of sink, drawn only while pumping
 * The sink is short to keep X2 small, so its current follows NB only roughly.
 XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2
 
 * bias-ready detect, a weak pull-up of ten long devices against 4 references
 XMr1 R1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04

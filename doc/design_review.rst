@@ -7,9 +7,11 @@ The plan was then fixed. Three later rounds are kept here as well: a second read
 the changed plan in :doc:`architecture <architecture>` (low-side devices, armed plates with pulsed pull-downs,
 half-cycle test code), and the findings that the first transistor-level runs brought up.
 
-Each row names the run that covers it and the figure that run gave. Every figure comes from the schematic (no
-layout is drawn yet) in the sign-off run of `.ci/run` on a clean clone on 2026-12-24, which ran every bench at tt,
-ss_cold and ff_hot.
+Each row names the run that covers it and the figure that run gave. The tables up to "First transistor-level
+runs" keep the figures of the first circuit's sign-off run (schematic, every bench at tt, ss_cold and ff_hot),
+taken before the repairs below. The later tables give the figures of the current sign-off run of `.ci/run` on a
+clean clone, in which hvcore and bias are simulated from their extracted layouts and the other blocks from their
+schematics.
 
 First plan
 ----------
@@ -62,7 +64,8 @@ First plan
    * - R6
      - Zero-load regulation runs last milliseconds and CI runs past an hour.
      - serious
-     - A standing load of about 0.2 uA in vppdet, and regulation runs of 250 us.
+     - A standing load of about 0.2 uA in vppdet, and regulation runs of 250 us. The standing load was
+       removed later (C4), when the level shifter's refresh had come to drain VPP by itself.
      - Regulation bench at ss_cold, no load: 103 s of wall time in the sign-off run, which took 1292 s in all.
        Standing load 0.15 uA (ss_cold) to 0.27 uA (ff_hot), detector block bench.
    * - R7
@@ -190,3 +193,178 @@ First transistor-level runs
      - minor (simulation)
      - The whole-circuit configuration integrates with gear.
      - Stress bench at tt: 5.13 V.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read netlist by netlist and rerun with extra decks: a power split with an ammeter on
+each block, and the pump and system benches with the kit's vertical PNP at every transfer PMOS drain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - C1
+     - The pump's transfer PMOS drains rose 0.9 to 0.97 V above their n-wells at VPP 3 to 4 V, and NMOS drains fell
+       0.68 V below their p-wells. With the vertical PNP at each drain, 8 to 15 uA went to substrate and start-up
+       stalled at VPP 2.0 to 2.5 V.
+     - fatal (silicon)
+     - Every switch gate of the pump is kicked from the fast predriver phases, so each switch changes state before
+       its plate moves, and a 12 pF MIM on each stage input carries the charge of the node that falls alone in the
+       non-overlap gap.
+     - Row pump_forward_bias (pump_block, eight levels from VDD to 5.25 V): {PFB}. Own row
+       pump_substrate_charge (pump_pnp): {QSUB}. Own row startup_time_pnp (system_pnp): {TPNP}.
+   * - C2
+     - The comparator's 1.8 V mirror load saw the whole supply, 1.9798 V at ff_hot, because the first-stage output
+       fell to VSS with the tap far below VREF.
+     - serious
+     - A diode-connected HV PMOS clamps the first-stage output within a threshold of VDD, and the second stage
+       mirrors the clamp's current.
+     - Own row stress_lv_margin (stress): {LV}. Row detector_delay: {DD}.
+   * - C3
+     - VPP spread by 59 mV (one sigma) over 20 mismatch samples.
+     - serious
+     - Divider PMOS of 2.5 x 3 um (6.25 times the gate area). W/L rose from 0.3 to 0.83, because longer devices
+       at the same W/L fall below the 3 nA floor at ss_cold.
+     - Own rows vpp_max_3sigma and vpp_min_3sigma (regulation, 20 samples): {V3S}. Rows divider_current:
+       {IDIV}.
+   * - C4
+     - Power missed the efficiency stretch (30.6%), mostly through the 0.2 uA standing load and a detector above
+       its 0.6 uA budget.
+     - minor
+     - Standing load removed; comparator tail 0.35 uA with a current-mode second stage.
+     - Own row detector_supply (power_split): {IDET}. Own row vpp_drain_no_load: {IDRAIN}. Stretch row
+       efficiency: {EFF}.
+   * - C5
+     - The level shifter's energy per cycle misses the 2 pJ stretch.
+     - minor
+     - None yet. On the drawn core the two refresh pulses of each input cycle alone draw 0.19 to 0.24 pC each from
+       VPP, about 2 pJ, so the stretch cannot be met without a weaker refresh, which the flip margin at ss_cold
+       does not allow.
+     - Stretch row ls_energy (lsdelay, extracted): {ELS}, missed.
+   * - C6
+     - clkgen's comment claimed that its non-overlap RC copies the plate edge's poly, but the plates use
+       res_high_po and the RC res_xhigh_po.
+     - minor
+     - Comment corrected after the crossings.
+     - Row plate_gap at the crossings (make crossings): 14.3 ns at least, at ff with 1.62 V and 85 C. In
+       sign-off: {GAP}.
+   * - C7
+     - The hvcore benches fed the floor bleed from an ideal 10 nA source.
+     - minor
+     - lsdelay, hold and floor_block take IBF from the bias cell through an ammeter; hold and the energy subtract
+       the bleed measured there.
+     - hold: {HOLD}. floor_block refresh_charge: {QREF}.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - D1
+     - Well switching cannot hold a drain within 0.4 V of its well.
+     - serious
+     - Not used. The switch gates are boosted instead (C1).
+     - Row pump_forward_bias: {PFB}.
+   * - D2
+     - With hvcore drawn as one flat cell, lsdelay's separate instances of its children have no definition, and
+       the driver shares the level shifter's supplies.
+     - serious
+     - hvcore includes its three children and has driver supply pins VDDDRV and VPPDRV, joined in olaboost;
+       lsdelay instantiates hvcore alone and takes the energy on its VDD and VPP pins.
+     - Locked row ls_delay (hvcore configuration, extracted): {LSD}. LVS of hvcore: match.
+   * - D3
+     - One flying capacitor at a third of its size passes pump_strength.
+     - serious
+     - The planted fault shrinks all eight flying capacitors to a third.
+     - Fault flying_caps_third.patch: pump_strength falls to 1.71 pC (tt), 1.43 pC (ss_cold) and 1.89 pC
+       (ff_hot) against 3.5 pC, caught. It moves the charge per clock that the model will take.
+   * - D4
+     - A window one cycle short passes a bench that compares with a tolerance.
+     - serious
+     - Directed cases with exact counts in tmbench.
+     - Not built yet; the logic fault and tmbench are on the pending list.
+   * - D5
+     - Without the standing load, a weaker refresh could leave zero-load regulation runs with too few cycles.
+     - serious
+     - The zero-load drain from VPP is kept at 0.1 uA or more at ss_cold, and the regulation bench stops with an
+       error when PENS falls fewer than three times.
+     - Own row vpp_drain_no_load (power_split, ss_cold, no load): {IDRAIN}. The zero-load cycle is 13.8 us at tt
+       and 16.5 us at ss_cold (regulation), so a 160 us run holds six or more.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - L1
+     - The first drawn core loaded each latch node with about 21 fF where the schematic had estimated 1 to 4 fF.
+       The coupling ratio fell to 0.5 to 0.65, and the rising delay reached 40.6 ns at ss_cold, VPP 5.25 V.
+     - serious
+     - The core is drawn in bands around the latch, and the coupling capacitors are 6 x 6 um, for a ratio of
+       0.72 to 0.82 on the extracted netlist. The refresh resistor was cut to 50 kohm to flip the larger nodes.
+     - Locked row ls_delay (extracted): {LSD}. At the crossings the worst is 19.0 ns, rising, ss with low R and C,
+       VPP 5.25 V (make crossings).
+   * - L2
+     - The locked row ls_delay could not be judged on extracted netlists while the bias cell in its bench had no
+       layout.
+     - serious
+     - The bias cell is drawn too.
+     - hvcore configuration: DRC clean in both decks and LVS matched for hvcore and bias.
+
+Review of the silicon repairs
+-----------------------------
+
+The changed plan (the section "Silicon repairs" of :doc:`architecture <architecture>`) was given, with the
+specification, to a reviewer who had no part in it. Its figures come from its own simulations of the landed
+cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - F1
+     - With EN low the parked pump holds both NMOS gates high, so stage 4's flying nodes sit at V4 while VPP
+       falls under its load. At tt with 1 uA the drains stood 0.74 V above the VPP n-well and 1.79 uA flowed to
+       substrate; at ff_hot 1.41 uA. Neither pump bench looked below VPP = VDD.
+     - serious (silicon)
+     - An NMOS diode from VDD holds VPP at VDD less a threshold, as the stage inputs are held.
+     - Own row pump_substrate_disabled (system_pnp, 30 us with EN low before enable): {IOFF}. The residue at
+       ff_hot did not change when the clamp was made three times wider, so it is junction leakage at 85 C and not
+       forward bias.
+   * - F2
+     - Over 12 mismatch samples at ss_cold one comparator took 233 ns to decide, against 200 ns. The mismatch
+       rows ran at tt only.
+     - minor
+     - Second-stage sink widened from 3 to 4 um; the detector's mismatch rows run at every corner.
+     - Own row detector_delay_mismatch (20 samples at each corner): {DDM}.
+   * - F3
+     - Over mismatch at ss_cold the hysteresis fell to 4.90 mV, below 5 mV.
+     - minor
+     - Hysteresis device widened from 1.68 to 1.75 um to centre it over the corners.
+     - Own rows detector_hysteresis_mismatch (20 samples at each corner): {HYM}. The high side misses at ff_hot
+       and stands on the pending list.

@@ -217,49 +217,49 @@ each block, and the pump and system benches with the kit's vertical PNP at every
      - Every switch gate of the pump is kicked from the fast predriver phases, so each switch changes state before
        its plate moves, and a 12 pF MIM on each stage input carries the charge of the node that falls alone in the
        non-overlap gap.
-     - Row pump_forward_bias (pump_block, eight levels from VDD to 5.25 V): {PFB}. Own row
-       pump_substrate_charge (pump_pnp): {QSUB}. Own row startup_time_pnp (system_pnp): {TPNP}.
+     - Row pump_forward_bias (pump_block, eight levels from VDD to 5.25 V): 308 mV (tt), 293 mV (ss_cold), 328 mV (ff_hot), against 400 mV. Own row
+       pump_substrate_charge (pump_pnp): 0.0068% (tt), 0.0078% (ss_cold), 0.0057% (ff_hot), against 1%. Own row startup_time_pnp (system_pnp): 64.6 us (tt), 83.2 us (ss_cold), 52.1 us (ff_hot).
    * - C2
      - The comparator's 1.8 V mirror load saw the whole supply, 1.9798 V at ff_hot, because the first-stage output
        fell to VSS with the tap far below VREF.
      - serious
      - A diode-connected HV PMOS clamps the first-stage output within a threshold of VDD, and the second stage
        mirrors the clamp's current.
-     - Own row stress_lv_margin (stress): {LV}. Row detector_delay: {DD}.
+     - Own row stress_lv_margin (stress): 1.21 V (tt), 1.30 V (ss_cold), 1.48 V (ff_hot), against 1.88 V. Row detector_delay: 143 ns at ss_cold, the slowest corner.
    * - C3
      - VPP spread by 59 mV (one sigma) over 20 mismatch samples.
      - serious
      - Divider PMOS of 2.5 x 3 um (6.25 times the gate area). W/L rose from 0.3 to 0.83, because longer devices
        at the same W/L fall below the 3 nA floor at ss_cold.
-     - Own rows vpp_max_3sigma and vpp_min_3sigma (regulation, 20 samples): {V3S}. Rows divider_current:
-       {IDIV}.
+     - Own rows vpp_max_3sigma and vpp_min_3sigma (regulation, 20 samples): 5.062 V and 4.892 V at tt, within 4.80 to 5.20 V. Rows divider_current:
+       4.2 nA (ss_cold) to 384 nA (ff_hot).
    * - C4
      - Power missed the efficiency stretch (30.6%), mostly through the 0.2 uA standing load and a detector above
        its 0.6 uA budget.
      - minor
      - Standing load removed; comparator tail 0.35 uA with a current-mode second stage.
-     - Own row detector_supply (power_split): {IDET}. Own row vpp_drain_no_load: {IDRAIN}. Stretch row
-       efficiency: {EFF}.
+     - Own row detector_supply (power_split): at most 0.6 uA at tt (0.576 uA with the 3 um second-stage sink). Own row vpp_drain_no_load: 252 nA at ss_cold, against 100 nA. Stretch row
+       efficiency: 31.8% at tt, missed; the drawn core's stronger refresh draws about 0.2 uA more from VPP than the schematic did (35.96% before the core was drawn).
    * - C5
      - The level shifter's energy per cycle misses the 2 pJ stretch.
      - minor
      - None yet. On the drawn core the two refresh pulses of each input cycle alone draw 0.19 to 0.24 pC each from
        VPP, about 2 pJ, so the stretch cannot be met without a weaker refresh, which the flip margin at ss_cold
        does not allow.
-     - Stretch row ls_energy (lsdelay, extracted): {ELS}, missed.
+     - Stretch row ls_energy (lsdelay, extracted): 6.8 pJ (tt), 6.3 pJ (ss_cold), 7.8 pJ (ff_hot), missed.
    * - C6
      - clkgen's comment claimed that its non-overlap RC copies the plate edge's poly, but the plates use
        res_high_po and the RC res_xhigh_po.
      - minor
      - Comment corrected after the crossings.
      - Row plate_gap at the crossings (make crossings): 14.3 ns at least, at ff with 1.62 V and 85 C. In
-       sign-off: {GAP}.
+       sign-off: 29.1 ns (tt), 88.7 ns (ss_cold), 8.4 ns (ff_hot).
    * - C7
      - The hvcore benches fed the floor bleed from an ideal 10 nA source.
      - minor
      - lsdelay, hold and floor_block take IBF from the bias cell through an ammeter; hold and the energy subtract
        the bleed measured there.
-     - hold: {HOLD}. floor_block refresh_charge: {QREF}.
+     - hold: at most 0.012 mV from the rail and 2.39 nA beyond the bleed (ff_hot, 85 C, extracted). floor_block refresh_charge: 0.20 pC (tt), 0.24 pC (ss_cold), 0.19 pC (ff_hot), against 0.3 pC.
 
 Review of the changed plan
 --------------------------
@@ -277,14 +277,14 @@ Review of the changed plan
      - Well switching cannot hold a drain within 0.4 V of its well.
      - serious
      - Not used. The switch gates are boosted instead (C1).
-     - Row pump_forward_bias: {PFB}.
+     - Row pump_forward_bias: 308 mV (tt), 293 mV (ss_cold), 328 mV (ff_hot), against 400 mV.
    * - D2
      - With hvcore drawn as one flat cell, lsdelay's separate instances of its children have no definition, and
        the driver shares the level shifter's supplies.
      - serious
      - hvcore includes its three children and has driver supply pins VDDDRV and VPPDRV, joined in olaboost;
        lsdelay instantiates hvcore alone and takes the energy on its VDD and VPP pins.
-     - Locked row ls_delay (hvcore configuration, extracted): {LSD}. LVS of hvcore: match.
+     - Locked row ls_delay (hvcore configuration, extracted): 4.8 ns (tt), 8.1 ns (ss_cold), 3.4 ns (ff_hot), against 20 ns. LVS of hvcore: match.
    * - D3
      - One flying capacitor at a third of its size passes pump_strength.
      - serious
@@ -301,7 +301,7 @@ Review of the changed plan
      - serious
      - The zero-load drain from VPP is kept at 0.1 uA or more at ss_cold, and the regulation bench stops with an
        error when PENS falls fewer than three times.
-     - Own row vpp_drain_no_load (power_split, ss_cold, no load): {IDRAIN}. The zero-load cycle is 13.8 us at tt
+     - Own row vpp_drain_no_load (power_split, ss_cold, no load): 252 nA at ss_cold, against 100 nA. The zero-load cycle is 13.8 us at tt
        and 16.5 us at ss_cold (regulation), so a 160 us run holds six or more.
 
 Drawn core
@@ -322,7 +322,7 @@ Drawn core
      - serious
      - The core is drawn in bands around the latch, and the coupling capacitors are 6 x 6 um, for a ratio of
        0.72 to 0.82 on the extracted netlist. The refresh resistor was cut to 50 kohm to flip the larger nodes.
-     - Locked row ls_delay (extracted): {LSD}. At the crossings the worst is 19.0 ns, rising, ss with low R and C,
+     - Locked row ls_delay (extracted): 4.8 ns (tt), 8.1 ns (ss_cold), 3.4 ns (ff_hot), against 20 ns. At the crossings the worst is 19.0 ns, rising, ss with low R and C,
        VPP 5.25 V (make crossings).
    * - L2
      - The locked row ls_delay could not be judged on extracted netlists while the bias cell in its bench had no
@@ -353,18 +353,18 @@ cells.
        substrate; at ff_hot 1.41 uA. Neither pump bench looked below VPP = VDD.
      - serious (silicon)
      - An NMOS diode from VDD holds VPP at VDD less a threshold, as the stage inputs are held.
-     - Own row pump_substrate_disabled (system_pnp, 30 us with EN low before enable): {IOFF}. The residue at
+     - Own row pump_substrate_disabled (system_pnp, 30 us with EN low before enable): 0.29 nA (tt), 0.06 nA (ss_cold), 7.1 nA (ff_hot), against 10 nA. The residue at
        ff_hot did not change when the clamp was made three times wider, so it is junction leakage at 85 C and not
        forward bias.
    * - F2
      - Over 12 mismatch samples at ss_cold one comparator took 233 ns to decide, against 200 ns. The mismatch
        rows ran at tt only.
      - minor
-     - Second-stage sink widened from 3 to 4 um; the detector's mismatch rows run at every corner.
-     - Own row detector_delay_mismatch (20 samples at each corner): {DDM}.
+     - The detector's mismatch rows run at every corner. A wider second-stage sink was tried.
+     - Own row detector_delay_mismatch (20 samples at each corner): a 4 um sink gave 182.7 ns at worst at ss_cold but raised the detector current to 0.625 uA, over its 0.6 uA budget, so the sink stays at 3 um and the ss_cold miss stands on the pending list.
    * - F3
      - Over mismatch at ss_cold the hysteresis fell to 4.90 mV, below 5 mV.
      - minor
      - Hysteresis device widened from 1.68 to 1.75 um to centre it over the corners.
-     - Own rows detector_hysteresis_mismatch (20 samples at each corner): {HYM}. The high side misses at ff_hot
+     - Own rows detector_hysteresis_mismatch (20 samples at each corner): 5.27 mV at least (ss_cold) and 10.36 mV at most (ff_hot). The high side misses at ff_hot
        and stands on the pending list.

@@ -1,0 +1,37 @@
+# Crossings
+
+The sign-off corners pair slow transistors with cold, low supply and high R and C, and fast transistors with hot,
+high supply and low R and C. Each block's shortest bench was also run once at the crossings that the
+specification's ranges allow, with `make crossings` (`crossings/crossings.toml`). CI does not run them. hvcore and
+bias are simulated from their extracted layouts there, the other blocks from their schematics.
+
+| corner | process | VDD | temperature | R and C |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | -20 C | high |
+| ff_hot_lowvdd | ff | 1.62 V | 85 C | low |
+| ss_cold_lowrc | ss | 1.62 V | -20 C | low |
+| ff_hot_highrc | ff | 1.98 V | 85 C | high |
+
+Every row was met at every crossing. The detector bench was rerun alone after its hysteresis device was resized
+to 1.75 um, and its rows below come from that run.
+
+| row | limit | ss_cold | ff_hot_lowvdd | ss_cold_lowrc | ff_hot_highrc | bench |
+|---|---|---|---|---|---|---|
+| Gap between plate edges | at least 0 ns | 88.7 | 14.3 | 55.1 | 17.6 | clkgen_block |
+| Phases cut short by PEN | 0 | 0 | 0 | 0 | 0 | clkgen_block |
+| Pump charge per clock into 4.75 V | at least 3.5 pC | 4.70 | 3.81 | 3.72 | 7.56 | pump_block |
+| Pump drain forward bias, VDD to 5.25 V | at most 400 mV | 293 | 300 | 346 | 334 | pump_block |
+| Comparator delay, 7 mV overdrive | at most 200 ns | 160.6 | 85.5 | 125.5 | 105.4 | detector_block |
+| Hysteresis at the tap | 5 to 10 mV | 5.82 | 9.07 | 5.82 | 9.26 | detector_block |
+| Divider current at 5 V | 3 to 500 nA | 4.16 | 384 | 4.15 | 384 | detector_block |
+| Bias start-up, 1 us ramp | at most 10 us | 3.55 | 1.12 | 2.36 | 1.79 | bias |
+| Floor gap recovery after a flip | at most 1 us | 0 | 0 | 0 | 0 | floor_block |
+| Charge from VPP per refresh | at most 0.3 pC | 0.240 | 0.209 | 0.247 | 0.187 | floor_block |
+| Level-shifter delay, rising input, worse VPP | at most 20 ns | 7.8 | 4.96 | 19.0 | 3.15 | lsdelay |
+| Level-shifter delay, falling input, worse VPP | at most 20 ns | 7.1 | 4.45 | 7.3 | 3.05 | lsdelay |
+| Input edges through the refresh pulse | at least 100 of 100 | 100 | 100 | 100 | 100 | lsdelay |
+
+Two figures are close to their limits. The level shifter's rising delay is 19.0 ns with slow transistors and low
+MIM capacitance, because the smaller coupling capacitors kick the latch less against the same floor gap, and the
+refresh pulse finishes the flip. The pump's charge per clock falls to 3.72 pC with slow transistors and low R and
+C. With the 1 ms supply ramp the bias is up before the supply reaches its range, so its start-up reads 0.

@@ -19,49 +19,64 @@ pad.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), in the sign-off run that `.ci/run` made on
-a clean clone on 2026-12-24. Each cell is the worst value at that corner over the row's conditions. The run took
-1292 s on this machine (8 cores) and ended in `SIGNOFF OPEN`: every miss is on the pending list.
+The figures below come from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24. hvcore and bias
+are simulated from their extracted layouts (marked x), the other blocks from their schematics (marked s). Each
+cell is the worst value at that corner over the row's conditions. Both configurations end in `SIGNOFF OPEN` or
+better, and every miss is on the pending list.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| VPP highest, 0 and 1 uA | at most 5.25 V | 5.032 | 5.028 | 5.031 | regulation | met |
-| VPP lowest, 0 and 1 uA | at least 4.75 V | 4.949 | 4.950 | 4.938 | regulation | met |
-| VPP highest, 20 mismatch samples | at most 5.25 V | 5.147 | | | regulation | met |
-| VPP lowest, 20 mismatch samples | at least 4.75 V | 4.790 | | | regulation | met |
-| Supply power, 1 uA | at most 30 uW | 16.3 | | | regulation | met |
-| Efficiency, 1 uA (stretch) | at least 35 % | 30.6 | | | regulation | missed |
-| Enable to VPP at 4.75 V | at most 200 us | 76.1 | 112.7 | 54.6 | system | met |
+| VPP highest, 0 and 1 uA | at most 5.25 V | 5.016 | 5.017 | 5.020 | regulation (s, x) | met |
+| VPP lowest, 0 and 1 uA | at least 4.75 V | 4.950 | 4.961 | 4.936 | regulation (s, x) | met |
+| VPP highest, 20 mismatch samples | at most 5.25 V | 5.037 | | | regulation | met |
+| VPP lowest, 20 mismatch samples | at least 4.75 V | 4.901 | | | regulation | met |
+| Supply power, 1 uA | at most 30 uW | 15.6 | | | regulation | met |
+| Efficiency, 1 uA (stretch) | at least 35 % | 31.8 | | | regulation | missed |
+| Enable to VPP at 4.75 V | at most 200 us | 68.7 | 90.3 | 54.1 | system | met |
 | VPP at 4.75 V to output matching input | at most 2 us | 0 | 0 | 0 | system | met |
 | Input edges followed within 2 us | at least 8 of 8 | 8 | 8 | 8 | system | met |
-| Bias start-up, 1 us and 1 ms ramps | at most 10 us | 2.26 | 3.98 | 1.14 | bias | met |
-| Level-shifter delay, rising input | at most 20 ns | 2.22 | 3.80 | 1.57 | lsdelay | met on the schematic, layout pending |
-| Level-shifter delay, falling input | at most 20 ns | 2.12 | 3.31 | 1.55 | lsdelay | met on the schematic, layout pending |
-| Level-shifter energy per cycle (stretch) | at most 2 pJ | 3.12 | 3.02 | 3.47 | lsdelay | missed |
-| Output held at DC at 85 C, from its rail | at most 50 mV | 0.005 | 0.002 | 0.013 | hold | met |
-| Held current beyond the floor bleed, 85 C | at most 10 nA | 0.92 | 0.45 | 2.40 | hold | met |
-| Largest voltage on any device | at most 5.5 V | 5.130 | 5.094 | 5.138 | stress | met |
-| Largest voltage on a 1.8 V device | at most 1.98 V | 1.800 | 1.620 | 1.980 | stress | met, 0.2 mV to spare |
-| Test code, 1 uA less 0.5 uA | at least 4 counts | 11 | 11 | 16 | testcode | met |
+| Bias start-up, 1 us and 1 ms ramps | at most 10 us | 1.83 | 3.55 | 1.39 | bias (x) | met |
+| Level-shifter delay, rising input | at most 20 ns | 4.50 | 7.80 | 3.23 | lsdelay (x) | met |
+| Level-shifter delay, falling input | at most 20 ns | 4.28 | 7.10 | 3.07 | lsdelay (x) | met |
+| Level-shifter delay, drawn core alone | at most 20 ns | 4.76 | 8.06 | 3.37 | lsdelay, hvcore configuration (x) | met |
+| Level-shifter energy per cycle (stretch) | at most 2 pJ | 6.83 | 6.30 | 7.78 | lsdelay (x) | missed |
+| Output held at DC at 85 C, from its rail | at most 50 mV | 0.004 | 0.002 | 0.012 | hold (x) | met |
+| Held current beyond the floor bleed, 85 C | at most 10 nA | 0.92 | 0.54 | 2.39 | hold (x) | met |
+| Largest voltage on any device | at most 5.5 V | 5.185 | 5.125 | 5.194 | stress | met |
+| Largest voltage on a 1.8 V device | at most 1.98 V | 1.211 | 1.301 | 1.476 | stress | met |
+| Test code, 1 uA less 0.5 uA | at least 4 counts | 11 | 14 | 10 | testcode | met |
 
-The project adds its own rows for the review's cases at every corner.
+The project adds its own rows for the review's cases.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| Comparator delay, 7 mV overdrive | at most 200 ns | 144 | 145 | 36 | detector_block | met |
-| Hysteresis at the tap | 5 to 10 mV | 7.6 | 5.9 | 9.4 | detector_block | met |
-| Divider current at 5 V | 3 to 500 nA | 66 | 6.2 | 298 | detector_block | met |
-| Pump charge per clock into 4.75 V | at least 3.5 pC | 6.18 | 4.99 | 6.61 | pump_block | met |
-| Pump drain forward bias, VPP 3 to 5 V | at most 400 mV | 972 | 927 | 893 | pump_block | missed, pending |
-| Gap between plate edges | at least 0 ns | 53.6 | 99.4 | 12.6 | clkgen_block | met |
+| Pump drain forward bias, VDD to 5.25 V | at most 400 mV | 308 | 293 | 328 | pump_block | met |
+| Pump charge per clock into 4.75 V | at least 3.5 pC | 5.48 | 4.70 | 5.99 | pump_block | met |
+| Charge to substrate through the drain PNP | at most 1 % | 0.007 | 0.008 | 0.006 | pump_pnp | met |
+| Start-up with the drain PNP in place | at most 200 us | 64.6 | 83.2 | 52.1 | system_pnp | met |
+| Substrate current with EN low | at most 10 nA | 0.29 | 0.06 | 7.1 | system_pnp | met |
+| Largest voltage on a 1.8 V device | at most 1.88 V | 1.211 | 1.301 | 1.476 | stress | met |
+| VPP highest and lowest, mean and 3 sigma of 20 samples | 4.80 to 5.20 V | 4.892 to 5.062 | | | regulation | met |
+| Detector current from VDD, 1 uA | at most 0.6 uA | 0.58 | | | power_split | met |
+| Zero-load drain from VPP | at least 100 nA | | 252 | | power_split | met |
+| Comparator delay, 7 mV overdrive | at most 200 ns | 95 | 143 | 75 | detector_block | met |
+| Comparator delay over 20 mismatch samples | at most 200 ns | | see pending | | detector_block | missed at ss_cold |
+| Hysteresis at the tap | 5 to 10 mV | 7.3 | 5.8 | 9.2 | detector_block | met |
+| Hysteresis over 20 mismatch samples | 5 to 10 mV | | 5.27 at least | 10.36 at most | detector_block | missed at ff_hot |
+| Divider current at 5 V | 3 to 500 nA | 61 | 4.2 | 384 | detector_block | met |
+| Gap between plate edges | at least 0 ns | 29.1 | 88.7 | 8.4 | clkgen_block | met |
 | Phases cut short by PEN | 0 | 0 | 0 | 0 | clkgen_block | met |
-| Floor gap recovery after a flip | at most 1 us | 0 | 0 | 0 | floor_block | met |
-| Charge from VPP per refresh | at most 0.3 pC | 0.084 | 0.104 | 0.084 | floor_block | met |
-| Input edges through the refresh pulse | at least 100 of 100 | 100 | 100 | 100 | lsdelay | met |
+| Floor gap recovery after a flip | at most 1 us | 0 | 0 | 0 | floor_block (x) | met |
+| Charge from VPP per refresh | at most 0.3 pC | 0.203 | 0.240 | 0.192 | floor_block (x) | met |
+| Input edges through the refresh pulse | at least 100 of 100 | 100 | 100 | 100 | lsdelay (x) | met |
+| Level-shifter delay and edges, 20 mismatch samples | at most 20 ns, 100 of 100 | 4.58, 100 | | | lsdelay (x) | met |
 
-The real-number model, the test counter's benches and flow, the drawn high-voltage core and the planted faults are
-not built yet and stand on the pending list. The datasheet is in `doc/datasheet.md`, the review's findings in
-`doc/design_review.rst` and the failures met during design in `doc/design-notes.md`.
+The drawn core is DRC clean in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS, as is
+the bias cell (17,027 and 8,694 um2). The three planted faults (flying capacitors at a third, the hysteresis switch
+on the wrong phase, a latch well tied to VSS) are caught. The real-number model, the test counter's benches and
+flow and the logic fault are not built yet and stand on the pending list. The crossings are in
+`doc/crossings.md`, the datasheet in `doc/datasheet.md`, the review's findings in `doc/design_review.rst` and the
+failures met during design in `doc/design-notes.md`.
 
 ## Using it
 

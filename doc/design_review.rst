@@ -225,7 +225,7 @@ each block, and the pump and system benches with the kit's vertical PNP at every
      - serious
      - A diode-connected HV PMOS clamps the first-stage output within a threshold of VDD, and the second stage
        mirrors the clamp's current.
-     - Own row stress_lv_margin (stress): 1.21 V (tt), 1.30 V (ss_cold), 1.48 V (ff_hot), against 1.88 V. Row detector_delay: 143 ns at ss_cold, the slowest corner.
+     - Own row stress_lv_margin (stress): 1.21 V (tt), 1.30 V (ss_cold), 1.48 V (ff_hot), against 1.88 V. Row detector_delay: 161 ns at ss_cold, the slowest corner.
    * - C3
      - VPP spread by 59 mV (one sigma) over 20 mismatch samples.
      - serious
@@ -238,8 +238,8 @@ each block, and the pump and system benches with the kit's vertical PNP at every
        its 0.6 uA budget.
      - minor
      - Standing load removed; comparator tail 0.35 uA with a current-mode second stage.
-     - Own row detector_supply (power_split): at most 0.6 uA at tt (0.576 uA with the 3 um second-stage sink). Own row vpp_drain_no_load: 252 nA at ss_cold, against 100 nA. Stretch row
-       efficiency: 31.8% at tt, missed; the drawn core's stronger refresh draws about 0.2 uA more from VPP than the schematic did (35.96% before the core was drawn).
+     - Own row detector_supply (power_split): 0.588 uA at tt. Own row vpp_drain_no_load: 252 nA at ss_cold, against 100 nA. Stretch row
+       efficiency: 32.0% at tt, missed; the drawn core's stronger refresh draws about 0.2 uA more from VPP than the schematic did (35.96% before the core was drawn).
    * - C5
      - The level shifter's energy per cycle misses the 2 pJ stretch.
      - minor
@@ -361,10 +361,10 @@ cells.
        rows ran at tt only.
      - minor
      - The detector's mismatch rows run at every corner. A wider second-stage sink was tried.
-     - Own row detector_delay_mismatch (20 samples at each corner): a 4 um sink gave 182.7 ns at worst at ss_cold but raised the detector current to 0.625 uA, over its 0.6 uA budget, so the sink stays at 3 um and the ss_cold miss stands on the pending list.
+     - Own row detector_delay_mismatch (20 samples at each corner): 214.6 ns at worst at ss_cold, missed. A 4 um sink gave 182.7 ns at worst at ss_cold but raised the detector current to 0.625 uA, over its 0.6 uA budget, so the sink stays at 3 um and the ss_cold miss stands on the pending list.
    * - F3
      - Over mismatch at ss_cold the hysteresis fell to 4.90 mV, below 5 mV.
      - minor
      - Hysteresis device widened from 1.68 to 1.75 um to centre it over the corners.
-     - Own rows detector_hysteresis_mismatch (20 samples at each corner): 5.27 mV at least (ss_cold) and 10.36 mV at most (ff_hot). The high side misses at ff_hot
+     - Own rows detector_hysteresis_mismatch (20 samples at each corner): 5.26 mV at least (ss_cold) and 10.38 mV at most (ff_hot). The high side misses at ff_hot
        and stands on the pending list.

@@ -26,12 +26,12 @@ better, and every miss is on the pending list.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|
-| VPP highest, 0 and 1 uA | at most 5.25 V | 5.016 | 5.017 | 5.020 | regulation (s, x) | met |
-| VPP lowest, 0 and 1 uA | at least 4.75 V | 4.950 | 4.961 | 4.936 | regulation (s, x) | met |
-| VPP highest, 20 mismatch samples | at most 5.25 V | 5.037 | | | regulation | met |
-| VPP lowest, 20 mismatch samples | at least 4.75 V | 4.901 | | | regulation | met |
+| VPP highest, 0 and 1 uA | at most 5.25 V | 5.021 | 5.020 | 5.024 | regulation (s, x) | met |
+| VPP lowest, 0 and 1 uA | at least 4.75 V | 4.951 | 4.961 | 4.937 | regulation (s, x) | met |
+| VPP highest, 20 mismatch samples | at most 5.25 V | 5.042 | | | regulation | met |
+| VPP lowest, 20 mismatch samples | at least 4.75 V | 4.903 | | | regulation | met |
 | Supply power, 1 uA | at most 30 uW | 15.6 | | | regulation | met |
-| Efficiency, 1 uA (stretch) | at least 35 % | 31.8 | | | regulation | missed |
+| Efficiency, 1 uA (stretch) | at least 35 % | 32.0 | | | regulation | missed |
 | Enable to VPP at 4.75 V | at most 200 us | 68.7 | 90.3 | 54.1 | system | met |
 | VPP at 4.75 V to output matching input | at most 2 us | 0 | 0 | 0 | system | met |
 | Input edges followed within 2 us | at least 8 of 8 | 8 | 8 | 8 | system | met |
@@ -42,9 +42,9 @@ better, and every miss is on the pending list.
 | Level-shifter energy per cycle (stretch) | at most 2 pJ | 6.83 | 6.30 | 7.78 | lsdelay (x) | missed |
 | Output held at DC at 85 C, from its rail | at most 50 mV | 0.004 | 0.002 | 0.012 | hold (x) | met |
 | Held current beyond the floor bleed, 85 C | at most 10 nA | 0.92 | 0.54 | 2.39 | hold (x) | met |
-| Largest voltage on any device | at most 5.5 V | 5.185 | 5.125 | 5.194 | stress | met |
-| Largest voltage on a 1.8 V device | at most 1.98 V | 1.211 | 1.301 | 1.476 | stress | met |
-| Test code, 1 uA less 0.5 uA | at least 4 counts | 11 | 14 | 10 | testcode | met |
+| Largest voltage on any device | at most 5.5 V | 5.186 | 5.143 | 5.255 | stress | met |
+| Largest voltage on a 1.8 V device | at most 1.98 V | 1.211 | 1.301 | 1.480 | stress | met |
+| Test code, 1 uA less 0.5 uA | at least 4 counts | 11 | 13 | 11 | testcode | met |
 
 The project adds its own rows for the review's cases.
 
@@ -55,14 +55,14 @@ The project adds its own rows for the review's cases.
 | Charge to substrate through the drain PNP | at most 1 % | 0.007 | 0.008 | 0.006 | pump_pnp | met |
 | Start-up with the drain PNP in place | at most 200 us | 64.6 | 83.2 | 52.1 | system_pnp | met |
 | Substrate current with EN low | at most 10 nA | 0.29 | 0.06 | 7.1 | system_pnp | met |
-| Largest voltage on a 1.8 V device | at most 1.88 V | 1.211 | 1.301 | 1.476 | stress | met |
-| VPP highest and lowest, mean and 3 sigma of 20 samples | 4.80 to 5.20 V | 4.892 to 5.062 | | | regulation | met |
-| Detector current from VDD, 1 uA | at most 0.6 uA | 0.58 | | | power_split | met |
-| Zero-load drain from VPP | at least 100 nA | | 252 | | power_split | met |
-| Comparator delay, 7 mV overdrive | at most 200 ns | 95 | 143 | 75 | detector_block | met |
-| Comparator delay over 20 mismatch samples | at most 200 ns | | see pending | | detector_block | missed at ss_cold |
-| Hysteresis at the tap | 5 to 10 mV | 7.3 | 5.8 | 9.2 | detector_block | met |
-| Hysteresis over 20 mismatch samples | 5 to 10 mV | | 5.27 at least | 10.36 at most | detector_block | missed at ff_hot |
+| Largest voltage on a 1.8 V device | at most 1.88 V | 1.211 | 1.301 | 1.480 | stress | met |
+| VPP highest and lowest, mean and 3 sigma of 20 samples | 4.80 to 5.20 V | 4.893 to 5.063 | | | regulation | met |
+| Detector current from VDD, 1 uA | at most 0.6 uA | 0.588 | | | power_split | met |
+| Zero-load drain from VPP | at least 100 nA | | 253 | | power_split | met |
+| Comparator delay, 7 mV overdrive | at most 200 ns | 105 | 161 | 85 | detector_block | met |
+| Comparator delay over 20 mismatch samples | at most 200 ns | 134 | 215 | 103 | detector_block | missed at ss_cold |
+| Hysteresis at the tap | 5 to 10 mV | 7.4 | 5.8 | 9.3 | detector_block | met |
+| Hysteresis over 20 mismatch samples | 5 to 10 mV | 6.74 to 8.36 | 5.26 to 6.76 | 8.61 to 10.38 | detector_block | missed at ff_hot |
 | Divider current at 5 V | 3 to 500 nA | 61 | 4.2 | 384 | detector_block | met |
 | Gap between plate edges | at least 0 ns | 29.1 | 88.7 | 8.4 | clkgen_block | met |
 | Phases cut short by PEN | 0 | 0 | 0 | 0 | clkgen_block | met |

@@ -6,8 +6,10 @@ shifter whose latch sits between VPP and a floor rail about 1.8 V below it, so t
 current. Each rising clock edge re-sends the input level, so the output is defined after power-up. A test mode
 counts the pump's half cycles over a 128-cycle window, so the rail's load can be read as a digital code.
 
-All figures on this page come from the schematic (no layout is drawn yet), with junction areas and estimated wire
-loads, simulated in ngspice with the sky130A models.
+The high-voltage core (level shifter, floor rail and driver) and the bias reference are drawn, and their figures
+come from their extracted netlists (capacitance only). The clock generator, pump and detector are simulated from
+their schematics, with junction areas and estimated wire loads. Every simulation uses ngspice with the sky130A
+models.
 
 ## Pins
 
@@ -39,10 +41,13 @@ With EN high, clkgen passes the clock to the pump as two non-overlapping phases 
 charge. The detector compares VPP/5 against VREF with about 7 mV of hysteresis at the tap, all of it below VREF,
 and samples its decision at both clock edges, so the pump runs in bursts of whole half cycles. The pump has four
 cross-coupled stages with 3 pF per branch. Its bottom-plate edges are slowed to about 50 to 90 ns by series poly
-resistors, which keeps the flying nodes from overshooting their stage outputs.
+resistors. Every switch gate is kicked from the fast predriver phases, so each switch turns on before its plate
+moves, and a 12 pF capacitor on each stage input carries the non-overlap gap. No drain junction of the pump is
+forward-biased by more than 0.33 V at any rail level from VDD to 5.25 V, so the substrate PNP of the PMOS drains
+takes less than 0.01% of the pumped charge (pump_pnp).
 
 After power-up the detector holds PEN low until its bias-ready flag rises, about 10 us after the supply at tt
-(system bench), so VPP starts to rise then and reaches 4.75 V 76 us after enable.
+(system bench), so VPP starts to rise then and reaches 4.75 V 69 us after enable at tt.
 
 The level shifter holds its coupling capacitors' low plates at IN and its complement. An input edge kicks both
 latch nodes toward the new state, and a current-limited pull-down pulse on the node that must be low finishes the
@@ -71,29 +76,47 @@ The input rate is limited by the floor rail, which must recover after each flip.
 ## Characteristics
 
 The figures come from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24, at the corners tt
-(1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). The README's table lists every row.
+(1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). The README's table lists every row, and
+`doc/crossings.md` the block benches at the crossings of the ranges.
 
 | quantity | condition | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| VPP, lowest to highest in regulation | 0 to 1 uA | 4.950 to 5.028 | 4.949 to 5.032 | 4.938 to 5.031 | V |
-| VPP, lowest to highest over mismatch | 20 samples, tt | | 4.790 to 5.147 | | V |
-| Rising trip point of VPP | detector block bench | 5.001 | 5.002 | 5.002 | V |
-| Hysteresis at the tap | | 5.9 | 7.6 | 9.4 | mV |
-| Supply power | 1 uA load | | 16.3 | | uW |
-| Supply power | no load | 4.4 | 6.3 | 11.3 | uW |
-| Efficiency | 1 uA load | 36.1 | 30.6 | 21.9 | % |
-| Enable to VPP at 4.75 V | 1 uA load | 112.7 | 76.1 | 54.6 | us |
-| Pump charge per clock | VPP 4.75 V | 4.99 | 6.18 | 6.61 | pC |
-| Level-shifter delay into the driver | worse edge | 3.80 | 2.22 | 1.57 | ns |
-| Level-shifter energy per input cycle | VPP 4.75 to 5.25 V | 2.82 to 3.02 | 2.95 to 3.12 | 3.30 to 3.47 | pJ |
-| Floor gap | after 8 edges 4 us apart | 2.12 | 1.82 | 1.49 | V |
-| Output held at DC, from its rail | 85 C | 0.002 | 0.005 | 0.013 | mV |
-| Held current beyond the floor bleed | 85 C | 0.45 | 0.92 | 2.40 | nA |
-| Test code | 0.5 uA / 1 uA | 26 / 37 | 27 / 38 | 27 / 43 | counts |
+| VPP, lowest to highest in regulation | 0 to 1 uA | 4.961 to 5.020 | 4.951 to 5.021 | 4.937 to 5.024 | V |
+| VPP, lowest to highest over mismatch | 20 samples, tt | | 4.903 to 5.042 | | V |
+| VPP, mean less and plus 3 sigma | 20 samples, tt | | 4.893 to 5.063 | | V |
+| Hysteresis at the tap | detector block bench | 5.8 | 7.4 | 9.3 | mV |
+| Comparator decision, 7 mV overdrive | | 161 | 105 | 85 | ns |
+| Supply power | 1 uA load | | 15.6 | | uW |
+| Efficiency | 1 uA load | | 32.0 | | % |
+| Enable to VPP at 4.75 V | 1 uA load | 90.3 | 68.7 | 54.1 | us |
+| Pump charge per clock | VPP 4.75 V | 4.70 | 5.48 | 5.99 | pC |
+| Pump drain forward bias | VPP from VDD to 5.25 V | 293 | 308 | 328 | mV |
+| Substrate charge through the drain PNP | VPP 3 to 4.75 V | 0.008 | 0.007 | 0.006 | % |
+| Level-shifter delay into the driver | worse edge, extracted | 8.06 | 4.76 | 3.37 | ns |
+| Level-shifter energy per input cycle | VPP 4.75 to 5.25 V, extracted | 6.3 | 6.8 | 7.8 | pJ |
+| Charge from VPP per refresh | extracted | 0.240 | 0.203 | 0.192 | pC |
+| Output held at DC, from its rail | 85 C, extracted | 0.002 | 0.004 | 0.012 | mV |
+| Held current beyond the floor bleed | 85 C, extracted | 0.54 | 0.92 | 2.39 | nA |
+| Test code difference | 1 uA less 0.5 uA | 13 | 11 | 11 | counts |
 
-The efficiency stretch of 35% at tt and the level-shifter energy stretch of 2 pJ are not met. The pump's transfer
-PMOS drains forward-bias by up to 0.97 V at VPP 3 V (pump block bench, tt), which the simulator returns to the
-well but silicon partly sends to the substrate. That figure is open.
+The power splits as follows at tt with 1 uA (power split bench, run while the design was repaired, before the
+core was drawn): pump 10.4 uW, clock generator 1.0 uW, detector 1.0 uW, bias 0.24 uW and hvcore 0.40 uW from VDD.
+
+The efficiency stretch of 35% at tt and the level-shifter energy stretch of 2 pJ are not met. The drawn core's
+refresh pulses draw 0.19 to 0.24 pC from VPP each, two per input cycle, which alone costs about 2 pJ and lowered
+the efficiency from 36% on the schematic to 32%. Over mismatch the comparator's decision reaches 215 ns at ss_cold
+and its hysteresis 10.4 mV at ff_hot, both listed as open.
+
+## Drawn core
+
+hvcore is drawn by `layout/hvcore.py` from device cells that Magic's kit generators write, in bands around the
+latch: 119.6 x 142.3 um (17,027 um2). The latch pair, the pull-down pair with its resistors and the coupling
+capacitors mirror about one axis. The latch NMOS and the driver's gate NMOS sit in isolated p-wells on VFLOOR
+inside deep n-wells, and the floor capacitor's bottom plate is on VFLOOR. The bias reference is drawn by
+`layout/bias.py` (116.1 x 74.9 um, 8,694 um2). Both are clean in the kit's KLayout deck and in Magic's rules and
+match their schematics in LVS. Antenna rules were not run.
+
+![hvcore layout](img/hvcore_layout.png)
 
 ## Plots
 

@@ -21,8 +21,9 @@ pad.
 
 The figures below come from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24. hvcore and bias
 are simulated from their extracted layouts (marked x), the other blocks from their schematics (marked s). Each
-cell is the worst value at that corner over the row's conditions. Both configurations end in `SIGNOFF OPEN` or
-better, and every miss is on the pending list.
+cell is the worst value at that corner over the row's conditions. hvcore ends in `SIGNOFF PASS` and olaboost
+in `SIGNOFF OPEN`, with every miss on the pending list. The run took 1517 s on this machine (8 cores) and 184
+minutes of CPU, so a 2-core machine needs about 95 minutes.
 
 | row | limit | tt | ss_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|

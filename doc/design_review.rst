@@ -239,7 +239,7 @@ each block, and the pump and system benches with the kit's vertical PNP at every
      - minor
      - Standing load removed; comparator tail 0.35 uA with a current-mode second stage.
      - Own row detector_supply (power_split): 0.588 uA at tt. Own row vpp_drain_no_load: 252 nA at ss_cold, against 100 nA. Stretch row
-       efficiency: 32.0% at tt, missed; the drawn core's stronger refresh draws about 0.2 uA more from VPP than the schematic did (35.96% before the core was drawn).
+       efficiency: 32.0% at tt, missed. It was 35.96% in a run made before the core was drawn; the drawn core's refresh draws 0.20 pC from VPP at tt against 0.08 pC on the first schematic.
    * - C5
      - The level shifter's energy per cycle misses the 2 pJ stretch.
      - minor

@@ -32,6 +32,5 @@ to 1.75 um, and its rows below come from that run.
 | Input edges through the refresh pulse | at least 100 of 100 | 100 | 100 | 100 | 100 | lsdelay |
 
 Two figures are close to their limits. The level shifter's rising delay is 19.0 ns with slow transistors and low
-MIM capacitance, because the smaller coupling capacitors kick the latch less against the same floor gap, and the
-refresh pulse finishes the flip. The pump's charge per clock falls to 3.72 pC with slow transistors and low R and
+R and C, against 7.8 ns at ss_cold; the cause was not simulated apart. The pump's charge per clock falls to 3.72 pC with slow transistors and low R and
 C. With the 1 ms supply ramp the bias is up before the supply reaches its range, so its start-up reads 0.

@@ -43,7 +43,8 @@ and samples its decision at both clock edges, so the pump runs in bursts of whol
 cross-coupled stages with 3 pF per branch. Its bottom-plate edges are slowed to about 50 to 90 ns by series poly
 resistors. Every switch gate is kicked from the fast predriver phases, so each switch turns on before its plate
 moves, and a 12 pF capacitor on each stage input carries the non-overlap gap. No drain junction of the pump is
-forward-biased by more than 0.33 V at any rail level from VDD to 5.25 V, so the substrate PNP of the PMOS drains
+forward-biased by more than 0.33 V at any rail level from VDD to 5.25 V at the sign-off corners (0.35 V at the
+crossings), so the substrate PNP of the PMOS drains
 takes less than 0.01% of the pumped charge (pump_pnp).
 
 After power-up the detector holds PEN low until its bias-ready flag rises, about 10 us after the supply at tt
@@ -103,8 +104,8 @@ The power splits as follows at tt with 1 uA (power split bench, run while the de
 core was drawn): pump 10.4 uW, clock generator 1.0 uW, detector 1.0 uW, bias 0.24 uW and hvcore 0.40 uW from VDD.
 
 The efficiency stretch of 35% at tt and the level-shifter energy stretch of 2 pJ are not met. The drawn core's
-refresh pulses draw 0.19 to 0.24 pC from VPP each, two per input cycle, which alone costs about 2 pJ and lowered
-the efficiency from 36% on the schematic to 32%. Over mismatch the comparator's decision reaches 215 ns at ss_cold
+refresh pulses draw 0.19 to 0.24 pC from VPP each, two per input cycle, which alone costs about 2 pJ. The
+efficiency was 36% in a sign-off run made before the core was drawn and is 32% with the drawn core. Over mismatch the comparator's decision reaches 215 ns at ss_cold
 and its hysteresis 10.4 mV at ff_hot, both listed as open.
 
 ## Drawn core

@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 RTL := rtl/tmctl.sv
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 
-.PHONY: all rtl system plots layout layout-png test unit crossings clean
+.PHONY: all rtl system plots layout layout-png test unit crossings flow clean
 
 all: system
 
@@ -64,6 +64,10 @@ test: rtl layout unit
 # Block benches at the crossings of the ranges, outside CI; results in build/signoff/crossings
 crossings:
 	signoff run crossings/crossings.toml
+
+# Test counter through the stock OpenROAD flow, timed at the slow and fast corners, in build/flow
+flow:
+	sh flow/run.sh
 
 clean:
 	rm -rf $(BUILD)

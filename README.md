@@ -75,14 +75,15 @@ The project adds its own rows for the review's cases.
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS, as is
 the bias cell (17,027 and 8,694 um2). The three planted faults (flying capacitors at a third, the hysteresis switch
 on the wrong phase, a latch well tied to VSS) are caught. The real-number model, the test counter's benches and
-flow and the logic fault are not built yet and stand on the pending list. The crossings are in
+the logic fault are not built yet and stand on the pending list. The crossings are in
 `doc/crossings.md`, the datasheet in `doc/datasheet.md`, the review's findings in `doc/design_review.rst` and the
 failures met during design in `doc/design-notes.md`.
 
 ## Using it
 
 You need the sky130A PDK under `$PDK_ROOT`, ngspice 45 with XSPICE code models and Icarus Verilog's `ivlng`
-co-simulation library, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool.
+co-simulation library, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The
+test counter's flow also needs Yosys, OpenROAD, KLayout and OpenROAD-flow-scripts in `$FLOW_HOME`.
 Only a run of `signoff run` that ends in the line `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN`
 has failures that are all on the pending list, `signoff/pending`, and is not signed off.
 
@@ -93,6 +94,7 @@ has failures that are all on the pending list, `signoff/pending`, and is not sig
 | `make plots` | Redraws the plots in `doc/img/` from the typical system run |
 | `make layout` | Draws hvcore and bias into `build/gds/` from the kit's device generators and the klayout.db scripts in `layout/` |
 | `make layout-png` | Redraws `doc/img/hvcore_layout.png` from the drawn hvcore |
+| `make flow` | Runs the test counter through the stock OpenROAD flow (ORFS in `$FLOW_HOME`) into `build/flow/` and prints its violations and worst setup and hold slack over the slow and fast corners |
 | `make crossings` | Runs the block benches at the crossings of the ranges (`crossings/crossings.toml`), outside CI |
 
 `.ci/run` installs the packages that the build uses, then calls `make test` and prints the pending list. It
@@ -106,6 +108,7 @@ fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` needs matplotlib, w
 | `layout/` | Device generation for Magic and the klayout.db scripts that draw hvcore and bias |
 | `crossings/` | The configuration of the crossings run, which CI does not run |
 | `benches/` | Plain ngspice decks: whole-circuit benches and block benches |
+| `flow/` | The test counter's ORFS configuration and constraints, the flow script and the timing script of its corners |
 | `rtl/`, `tb/` | The test-mode counter in SystemVerilog and its co-simulation wrapper |
 | `tools/` | Measurement scripts (duty cycle, device stress), the plot script and the reservoir array generator |
 | `tests/` | Unit tests of the measurement scripts, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

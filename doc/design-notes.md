@@ -161,3 +161,10 @@ pulse-steering NAND in the level shifter (between XMsb7 and XMsb8). Both NMOS ar
 and the node has only its junctions and 1 fF. With trapezoidal integration the node rang from one time step to the
 next and walked away, which no silicon node between two off NMOS can do. The whole-circuit configuration now
 integrates with gear, and the same run reads 5.13 V (stress bench, tt).
+
+## Test-mode controller flow
+
+**Fanout count crash.** The first timing script of the routed tmctl ended in a segmentation fault inside
+OpenROAD's fanout checker, called from `sta::max_fanout_violation_count`, when no check report had run in the
+session before it. The slew and capacitance counts returned normally. The timing script now lists the slew,
+capacitance and fanout violators with `report_check_types` before it counts them, and the count then returns.

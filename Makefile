@@ -69,5 +69,23 @@ crossings:
 flow:
 	sh flow/run.sh
 
+# Test code against load on the model at each corner, with the transistors at 0.5 and 1 uA; run with -j6
+SWEEP := $(BUILD)/sweep
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+$(SWEEP)/%/model.done: rtl
+	rm -rf $(SWEEP)/$*/model
+	signoff sim signoff/olaboost.toml model --corner $* --samples 0 --out $(SWEEP)/$*/model
+	touch $@
+
+$(SWEEP)/%/testcode.done: rtl
+	rm -rf $(SWEEP)/$*/testcode
+	signoff sim signoff/olaboost.toml testcode --corner $* --samples 0 --out $(SWEEP)/$*/testcode
+	touch $@
+
+testcode-sweep: $(foreach corner,$(SWEEP_CORNERS),$(SWEEP)/$(corner)/model.done $(SWEEP)/$(corner)/testcode.done)
+	$(PYTHON) tools/testcode_sweep.py $(SWEEP) doc/testcode_sweep.md --corners $(SWEEP_CORNERS) \
+	  --plot doc/img/testcode.png
+
 clean:
 	rm -rf $(BUILD)

@@ -20,7 +20,7 @@ module olaboost_model (
     localparam real STEP_NS = 10.0;
 
     real c_rail_pf, c_stage_share_pf, vpp_parked_v, idiv_na, q_refresh_pc;
-    real ipump, iinternal;
+    real ipump, iinternal, vpp_start;
     logic pen;
 
     clkgen_model clkgen (.CLK(CLK), .EN(EN), .PEN(pen), .PENS(PENS));
@@ -40,6 +40,10 @@ module olaboost_model (
         q_refresh_pc     = figure("q_refresh_pc", 0.2);
         iinternal        = idiv_na * 1.0e-9 + q_refresh_pc * 1.0e-12 * 1.0e6;
         VPP              = vpp_parked_v;
+
+        // Start from a charged reservoir where a bench asks, as .ic does on the transistors
+        if ($value$plusargs("vpp_start=%f", vpp_start))
+            VPP = vpp_start;
     end
 
     // C dV/dt = I, with the clamp from VDD holding the parked level

@@ -7,16 +7,14 @@ module tmctl_cosim (
     input  wire RST_N,
     input  wire TEST,
     input  wire PENS,
-    output wire SO,
-    output wire C0, C1, C2, C3, C4, C5, C6, C7
+    input  wire SE,
+    input  wire SI,
+    output wire SO
 );
 
     tmctl dut (
         .CLK(CLK), .RST_N(RST_N), .TEST(TEST), .PENS(PENS),
-        .SE(1'b0), .SI(1'b0), .SO(SO)
+        .SE(SE), .SI(SI), .SO(SO)
     );
-
-    // Expose the code register so that the bench can read it without scan
-    assign {C7, C6, C5, C4, C3, C2, C1, C0} = dut.code;
 
 endmodule

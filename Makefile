@@ -8,7 +8,7 @@ IVERILOG ?= iverilog
 RTL := rtl/tmctl.sv
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 
-.PHONY: all rtl system plots layout layout-png test unit crossings clean
+.PHONY: all rtl tmbench tmreset system plots layout layout-png test unit crossings clean
 
 all: system
 
@@ -18,6 +18,13 @@ rtl: $(COSIM)
 $(COSIM): $(RTL) tb/tmctl_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# Test-mode counter benches in Icarus, outside sign-off
+tmbench:
+	$(PYTHON) tools/icarus_bench.py --top tmbench --figure failures --count checks --dir $(BUILD)/tmbench $(RTL) tb/tmbench.sv
+
+tmreset:
+	$(PYTHON) tools/icarus_bench.py --top tmreset --figure x_outputs --count samples --dir $(BUILD)/tmreset $(RTL) tb/tmreset.sv
 
 # Whole circuit at typical
 system: rtl

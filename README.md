@@ -90,6 +90,8 @@ has failures that are all on the pending list, `signoff/pending`, and is not sig
 |---|---|
 | `make` | Builds the test counter for co-simulation and runs the whole circuit at typical (the system bench), printing its figures |
 | `make test` | Runs everything that CI runs: unit tests of the measurement scripts and `signoff run`, which also compares the locked limits, on each configuration in `signoff/` |
+| `make tmbench` | Runs the test counter's self-checking bench in Icarus and prints the number of failed checks |
+| `make tmreset` | Runs the test counter's reset test in Icarus and prints the number of unknown SO samples |
 | `make plots` | Redraws the plots in `doc/img/` from the typical system run |
 | `make layout` | Draws hvcore and bias into `build/gds/` from the kit's device generators and the klayout.db scripts in `layout/` |
 | `make layout-png` | Redraws `doc/img/hvcore_layout.png` from the drawn hvcore |

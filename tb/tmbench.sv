@@ -6,7 +6,7 @@ module tmbench;
 
     localparam time HALF = 500ns;
 
-    // clkgen's PENS follows each CLK edge after its sampling latch and buffer
+    // clkgen's PENS crosses VDD/2 about 3 ns after each CLK edge at tt (testcode bench)
     localparam time PENS_DELAY = 3ns;
 
     logic CLK   = 1'b0;
@@ -24,11 +24,12 @@ module tmbench;
 
     always #(HALF) CLK = ~CLK;
 
-    // PENS flags queued a cycle an entry, first half in bit 1 and second half in bit 0
+    // PENS flags to play, an entry a cycle, first half in bit 1 and second half in bit 0
     logic [1:0] pattern[$];
     logic [1:0] flags = 2'b00;
 
     // Drive PENS for each half cycle just after the CLK edge that starts it
+    // This block is the only driver of PENS, and any other source of enables should feed it.
     always @(CLK) begin
         if (CLK) flags = (pattern.size() != 0) ? pattern.pop_front() : 2'b00;
         #(PENS_DELAY) PENS = CLK ? flags[1] : flags[0];
@@ -83,7 +84,7 @@ module tmbench;
         check(name, code, expected);
     endtask
 
-    // Raise TEST and queue the window's cycles from its first cycle
+    // Raise TEST in mid-cycle, before the window's cycles are queued
     task automatic start_window();
         mid_cycle();
         TEST = 1'b1;

@@ -294,8 +294,11 @@ Review of the changed plan
    * - D4
      - A window one cycle short passes a bench that compares with a tolerance.
      - serious
-     - Directed cases with exact counts in tmbench.
-     - Not built yet; the logic fault and tmbench are on the pending list.
+     - tmbench drives PENS with patterns of exact count (high in the 128th cycle and the one after it, windows
+       back to back, a burst across a window's end, TEST dropped in a window's last cycle) and compares each
+       code read through SO with no tolerance.
+     - Row logic_bench: 0 of 17 checks failed. Under the planted fault window_short.patch (each window one
+       cycle short) 9 of 17 fail.
    * - D5
      - Without the standing load, a weaker refresh could leave zero-load regulation runs with too few cycles.
      - serious

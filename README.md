@@ -74,8 +74,9 @@ The project adds its own rows for the review's cases.
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS, as is
 the bias cell (17,027 and 8,694 um2). The three planted faults (flying capacitors at a third, the hysteresis switch
-on the wrong phase, a latch well tied to VSS) are caught. The real-number model, the test counter's benches and
-flow and the logic fault are not built yet and stand on the pending list. The crossings are in
+on the wrong phase, a latch well tied to VSS) are caught. The real-number model and the test counter's flow are not
+built yet and stand on the pending list. The test counter's benches and the logic fault (each window one cycle
+short, under which tmbench fails 9 of its 17 checks) came after that run. The crossings are in
 `doc/crossings.md`, the datasheet in `doc/datasheet.md`, the review's findings in `doc/design_review.rst` and the
 failures met during design in `doc/design-notes.md`.
 
@@ -108,8 +109,8 @@ fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` needs matplotlib, w
 | `layout/` | Device generation for Magic and the klayout.db scripts that draw hvcore and bias |
 | `crossings/` | The configuration of the crossings run, which CI does not run |
 | `benches/` | Plain ngspice decks: whole-circuit benches and block benches |
-| `rtl/`, `tb/` | The test-mode counter in SystemVerilog and its co-simulation wrapper |
-| `tools/` | Measurement scripts (duty cycle, device stress), the plot script and the reservoir array generator |
+| `rtl/`, `tb/` | The test-mode counter in SystemVerilog, its co-simulation wrapper and its Icarus benches (tmbench, tmreset) |
+| `tools/` | Measurement scripts (duty cycle, device stress), the Icarus bench runner, the plot script and the reservoir array generator |
 | `tests/` | Unit tests of the measurement scripts, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, copies of the locked limits and the pending list |
 | `doc/` | Datasheet, architecture, design review and design notes |

@@ -59,6 +59,12 @@ In test mode, tmctl opens a window at the first rising PENS edge after TEST rise
 cycle in which the pump ran, and after 128 clock cycles latches half of the total as the 8-bit code. The code is
 about 1.28 times the pump's duty cycle in percent.
 
+To read the code, take TEST low after the window has ended and hold SE high for 8 CLK cycles. SO carries the code
+MSB first and changes after each rising CLK edge, so sample it before the next one. SI is shifted in at the same
+time, and the register holds those 8 bits afterwards. While TEST stays high, a new window opens at the first burst
+after each window ends. A window that TEST cuts short latches nothing, and the previous code stays. RST_N clears
+the code and the counter.
+
 ## Operating conditions
 
 | quantity | range |

@@ -74,8 +74,9 @@ The project adds its own rows for the review's cases.
 
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS, as is
 the bias cell (17,027 and 8,694 um2). The three planted faults (flying capacitors at a third, the hysteresis switch
-on the wrong phase, a latch well tied to VSS) are caught. The real-number model, the test counter's benches and
-the logic fault are not built yet and stand on the pending list. The crossings are in
+on the wrong phase, a latch well tied to VSS) are caught. The real-number model, the test counter's benches, its
+flow and the logic fault (each window one cycle short, under which tmbench fails 9 of its 17 checks) came after that
+run. The crossings are in
 `doc/crossings.md`, the datasheet in `doc/datasheet.md`, the review's findings in `doc/design_review.rst` and the
 failures met during design in `doc/design-notes.md`.
 
@@ -91,6 +92,8 @@ has failures that are all on the pending list, `signoff/pending`, and is not sig
 |---|---|
 | `make` | Builds the test counter for co-simulation and runs the whole circuit at typical (the system bench), printing its figures |
 | `make test` | Runs everything that CI runs: unit tests of the measurement scripts and `signoff run`, which also compares the locked limits, on each configuration in `signoff/` |
+| `make tmbench` | Runs the test counter's self-checking bench in Icarus and prints the number of failed checks |
+| `make tmreset` | Runs the test counter's reset test in Icarus and prints the number of unknown SO samples |
 | `make plots` | Redraws the plots in `doc/img/` from the typical system run |
 | `make layout` | Draws hvcore and bias into `build/gds/` from the kit's device generators and the klayout.db scripts in `layout/` |
 | `make layout-png` | Redraws `doc/img/hvcore_layout.png` from the drawn hvcore |
@@ -109,8 +112,8 @@ fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` needs matplotlib, w
 | `crossings/` | The configuration of the crossings run, which CI does not run |
 | `benches/` | Plain ngspice decks: whole-circuit benches and block benches |
 | `flow/` | The test counter's ORFS configuration and constraints, the flow script and the timing script of its corners |
-| `rtl/`, `tb/` | The test-mode counter in SystemVerilog and its co-simulation wrapper |
-| `tools/` | Measurement scripts (duty cycle, device stress), the plot script and the reservoir array generator |
+| `rtl/`, `tb/` | The test-mode counter in SystemVerilog, the real-number model in `rtl/model/`, the co-simulation wrapper and the Icarus benches (tmbench, tmreset, the model's start-up and test code) |
+| `tools/` | Measurement scripts (duty cycle, device stress), the model bench, the Icarus bench runner, the test-code sweep, the plot script and the reservoir array generator |
 | `tests/` | Unit tests of the measurement scripts, with their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configurations, copies of the locked limits and the pending list |
 | `doc/` | Datasheet, architecture, design review and design notes |

@@ -6,6 +6,7 @@ BUILD := build
 IVERILOG ?= iverilog
 
 RTL := rtl/tmctl.sv
+MODEL := rtl/model/model_params.sv $(sort $(wildcard rtl/model/*_model.sv))
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 
 .PHONY: all rtl tmbench tmreset system plots layout layout-png test unit crossings flow testcode-sweep clean
@@ -21,7 +22,7 @@ $(COSIM): $(RTL) tb/tmctl_cosim.sv
 
 # Test-mode counter benches in Icarus, outside sign-off
 tmbench:
-	$(PYTHON) tools/icarus_bench.py --top tmbench --figure failures --count checks --dir $(BUILD)/tmbench $(RTL) tb/tmbench.sv
+	$(PYTHON) tools/icarus_bench.py --top tmbench --figure failures --count checks --dir $(BUILD)/tmbench $(MODEL) $(RTL) tb/tmbench.sv
 
 tmreset:
 	$(PYTHON) tools/icarus_bench.py --top tmreset --figure x_outputs --count samples --dir $(BUILD)/tmreset $(RTL) tb/tmreset.sv

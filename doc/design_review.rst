@@ -296,9 +296,10 @@ Review of the changed plan
      - serious
      - tmbench drives PENS with patterns of exact count (high in the 128th cycle and the one after it, windows
        back to back, a burst across a window's end, TEST dropped in a window's last cycle) and compares each
-       code read through SO with no tolerance.
-     - Row logic_bench: 0 of 17 checks failed. Under the planted fault window_short.patch (each window one
-       cycle short) 9 of 17 fail.
+       code read through SO with no tolerance. Four further cases put the model's PENS on tmctl in
+       regulation and compare with the model's charge balance within 2 counts, which no one-cycle slip moves.
+     - Row logic_bench (signoff sim, bench tmbench): 0 of 21 checks failed. Under the planted fault
+       window_short.patch (each window one cycle short) 9 of 21 fail, all of them directed cases.
    * - D5
      - Without the standing load, a weaker refresh could leave zero-load regulation runs with too few cycles.
      - serious

@@ -1,4 +1,4 @@
-// Test-mode counter testbench
+// Test-mode counter testbench, on bench patterns and on the real-number model
 
 `timescale 1ns/1ps
 
@@ -12,7 +12,7 @@ module tmbench;
     logic CLK   = 1'b0;
     logic RST_N = 1'b0;
     logic TEST  = 1'b0;
-    logic PENS  = 1'b0;
+    wire  PENS;
     logic SE    = 1'b0;
     logic SI    = 1'b0;
     wire  SO;
@@ -24,15 +24,27 @@ module tmbench;
 
     always #(HALF) CLK = ~CLK;
 
+    // PENS comes from the bench's patterns or from the model, one source at a time
+    logic pattern_pens = 1'b0;
+    logic model_pens;
+    logic model_mode = 1'b0;
+    assign PENS = model_mode ? model_pens : pattern_pens;
+
+    // The model runs from the start at its design targets, regulating at VREF = 1.0 V
+    real vref = 1.0;
+    real iload = 0.0;
+    real vpp;
+    olaboost_model model (.CLK(CLK), .EN(1'b1), .IN(1'b0), .VREF(vref), .ILOAD(iload),
+                          .VPP(vpp), .OUT(), .PENS(model_pens));
+
     // PENS flags to play, an entry a cycle, first half in bit 1 and second half in bit 0
     logic [1:0] pattern[$];
     logic [1:0] flags = 2'b00;
 
-    // Drive PENS for each half cycle just after the CLK edge that starts it
-    // This block is the only driver of PENS, and any other source of enables should feed it.
+    // Drive the pattern's PENS for each half cycle just after the CLK edge that starts it
     always @(CLK) begin
         if (CLK) flags = (pattern.size() != 0) ? pattern.pop_front() : 2'b00;
-        #(PENS_DELAY) PENS = CLK ? flags[1] : flags[0];
+        #(PENS_DELAY) pattern_pens = CLK ? flags[1] : flags[0];
     end
 
     // Queue count cycles of the same flags
@@ -73,6 +85,48 @@ module tmbench;
             failures++;
             $display("tmbench: FAIL  %s: code %0d (%b), expected %0d", name, code, code, expected);
         end
+    endtask
+
+    // A code within tolerance counts of the expected value
+    task automatic check_near(input string name, input logic [7:0] code, input real expected,
+                              input real tolerance);
+        checks++;
+        if (!$isunknown(code) && code >= expected - tolerance && code <= expected + tolerance) begin
+            $display("tmbench: pass  %s: code %0d, expected %.2f +- %.0f", name, code, expected, tolerance);
+        end else begin
+            failures++;
+            $display("tmbench: FAIL  %s: code %0d (%b), expected %.2f +- %.0f", name, code, code, expected,
+                     tolerance);
+        end
+    endtask
+
+    // Expected code from the model's charge balance in regulation
+    // Over a window the pump's charge meets the load, the divider and the refresh:
+    // halves/2 = 128 (ILOAD + internal) / (q(VPP) x 1 MHz), with q taken mid-way between the trips.
+    function automatic real balance_code(input real load);
+        real v_mid, charge;
+        v_mid = 0.5 * (model.det.trip_rise_v + model.det.trip_fall_v) * vref / model.det.vref_bench;
+        charge = model.pump.charge_per_clock(v_mid) * 1.0e-12;
+        return 128.0 * (load + model.iinternal) / (charge * 1.0e6);
+    endfunction
+
+    // Window of the model at a load, read through the scan chain
+    // A window opens at the next burst after TEST rises; 200 cycles see it end, and the next one, cut by
+    // TEST falling, leaves the code alone.
+    task automatic model_window(input string name, input real load);
+        real expected;
+        logic [7:0] value;
+        iload = load;
+        wait_cycles(100);
+        expected = balance_code(load);
+        start_window();
+        wait_cycles(200);
+        mid_cycle();
+        TEST = 1'b0;
+        scan(value, 8'h00);
+        // Bursts of a few halves each open and end a window, so a window may hold one burst
+        // more or less than the average: 2 counts at these loads.
+        check_near(name, value, expected, 2.0);
     endtask
 
     // End the window with TEST low, then read the code
@@ -236,6 +290,18 @@ module tmbench;
         queue(2'b11, 2);
         wait_cycles(132);
         read_code("window after RST_N", 8'd2);
+
+        // The model's PENS in regulation, long after its start-up
+        model_mode = 1'b1;
+        if (vpp < 4.5) begin
+            failures++;
+            $display("tmbench: FAIL  model not in regulation: VPP %.3f V", vpp);
+        end
+        model_window("model at no load", 0.0);
+        model_window("model at 0.5 uA", 0.5e-6);
+        model_window("model at 1 uA", 1.0e-6);
+        model_window("model at 0.25 uA", 0.25e-6);
+        model_mode = 1'b0;
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

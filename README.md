@@ -75,7 +75,7 @@ The project adds its own rows for the review's cases.
 The drawn core is DRC clean in the kit's KLayout deck and in Magic's rules and matches its schematic in LVS, as is
 the bias cell (17,027 and 8,694 um2). The three planted faults (flying capacitors at a third, the hysteresis switch
 on the wrong phase, a latch well tied to VSS) are caught. The real-number model, the test counter's benches, its
-flow and the logic fault (each window one cycle short, under which tmbench fails 9 of its 17 checks) came after that
+flow and the logic fault (each window one cycle short, under which tmbench fails 9 of its 21 checks) came after that
 run. The crossings are in
 `doc/crossings.md`, the datasheet in `doc/datasheet.md`, the review's findings in `doc/design_review.rst` and the
 failures met during design in `doc/design-notes.md`.

@@ -9,7 +9,7 @@ RTL := rtl/tmctl.sv
 MODEL := rtl/model/model_params.sv $(sort $(wildcard rtl/model/*_model.sv))
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 
-.PHONY: all rtl tmbench tmreset system plots layout layout-png test unit crossings flow testcode-sweep clean
+.PHONY: all rtl tmbench tmreset system plots plot-startup plot-ripple plot-edges datasheet layout layout-png test unit crossings flow testcode-sweep clean
 
 all: system
 
@@ -31,14 +31,50 @@ tmreset:
 system: rtl
 	signoff sim signoff/olaboost.toml system --corner tt
 
-# Plots of the datasheet, from the typical system run (din 0, 1 uA load); needs matplotlib
-WAVES := $(BUILD)/signoff/olaboost.sim.system/spec/system/tt_din_0_iload_1u/waves.txt
-plots: system
+# Runs behind the datasheet's plots, one folder each in build/plots
+PLOTS := $(BUILD)/plots
+PLOT_CORNERS := tt ss_cold ff_hot
+
+$(PLOTS)/startup_%/done: rtl layout
+	rm -rf $(dir $@)
+	signoff sim signoff/olaboost.toml system --corner $* --samples 0 --at din=0 --at iload=1u --out $(dir $@)
+	touch $@
+
+$(PLOTS)/ripple_tt/done: rtl layout
+	rm -rf $(dir $@)
+	signoff sim signoff/olaboost.toml regulation --corner tt --samples 0 --at iload=1u --out $(dir $@)
+	touch $@
+
+$(PLOTS)/lsdelay_tt/done: layout
+	rm -rf $(dir $@)
+	signoff sim signoff/olaboost.toml lsdelay --corner tt --samples 0 --at vpp=5.0 --out $(dir $@)
+	touch $@
+
+# Datasheet plots in doc/img; need matplotlib
+plots: plot-startup plot-ripple plot-edges
+
+plot-startup: $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/startup_$(corner)/done)
 	mkdir -p doc/img
-	$(PYTHON) tools/plot_waves.py $(WAVES) doc/img/startup.png \
-	  --title "Start-up and eight input edges, tt, 1 uA load (system bench)"
-	$(PYTHON) tools/plot_waves.py $(WAVES) doc/img/edges.png --zoom 205 245 \
-	  --title "Eight input edges 4 us apart, tt (system bench)"
+	$(PYTHON) tools/plot_sheet.py startup doc/img/startup_corners.png \
+	  $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/startup_$(corner)/spec/system/*/waves.txt) \
+	  --labels $(PLOT_CORNERS) --title "VPP at start-up, 1 uA load (system bench, runs $(PLOTS)/startup_*)"
+	$(PYTHON) tools/plot_waves.py $(PLOTS)/startup_tt/spec/system/*/waves.txt doc/img/startup.png \
+	  --title "Start-up and eight input edges, tt, 1 uA load (system bench, run $(PLOTS)/startup_tt)"
+
+plot-ripple: $(PLOTS)/ripple_tt/done
+	mkdir -p doc/img
+	$(PYTHON) tools/plot_sheet.py ripple doc/img/ripple.png $(PLOTS)/ripple_tt/spec/regulation/*/ripple.txt \
+	  --title "VPP in regulation, tt, 1 uA load (regulation bench, run $(PLOTS)/ripple_tt)"
+
+plot-edges: $(PLOTS)/lsdelay_tt/done
+	mkdir -p doc/img
+	$(PYTHON) tools/plot_sheet.py edges doc/img/ls_edges.png $(PLOTS)/lsdelay_tt/spec/lsdelay/*/edges.txt \
+	  --title "Level shifter, extracted hvcore, tt, VPP 5.0 V (lsdelay bench, run $(PLOTS)/lsdelay_tt)"
+
+# Table of rows in doc/datasheet.md from a sign-off run
+RUN ?= $(BUILD)/signoff/olaboost
+datasheet:
+	$(PYTHON) tools/datasheet_rows.py $(RUN)
 
 # hvcore and bias layouts from the kit's device generators and the placement scripts
 DEVICES := $(BUILD)/devices

@@ -102,5 +102,11 @@ let e_cycle_pj = els / 40 * 1e12
 meas tran ibleed avg i(vibf) from=$&t1 to=$&t2
 let ibf_na = ibleed * 1e9
 print e_cycle_pj ibf_na
+
+* first rising and falling input edges, for the datasheet's edge plot
+let cut-tstart = tfirst - 0.1e-6
+let cut-tstop = tfirst + 1.2e-6
+cutout
+wrdata edges.txt v(in) v(out) v(vpp)
 .endc
 .end

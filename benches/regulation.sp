@@ -63,5 +63,11 @@ let p_total_uw = -idd_avg * vddv * 1e6
 let eff_pct = 100 * vpp_avg * iload_avg * 1e6 / p_total_uw
 let span_us = span * 1e6
 print cycle_us span_us p_total_uw eff_pct
+
+* VPP and PENS over the window, for the datasheet's ripple plot
+let cut-tstart = t_first
+let cut-tstop = t_last
+cutout
+wrdata ripple.txt v(vpp) v(pens)
 .endc
 .end

@@ -45,17 +45,19 @@ XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * O1 clamp, a diode to VDD that carries the excess of the VREF side
 * It holds O1 within about a threshold of VDD, so XMlb never sees the whole supply, and O1 has little
-* way to go before XMsp lets X2 fall. XMsp mirrors the clamp with a gain of 19, so the trip sits within
+* way to go before XMsp lets X2 fall. XMsp mirrors the clamp with a gain of 8, so the trip sits within
 * 1 mV of balance.
 XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * hysteresis, about a tenth of the tail into the tap side while PEN is low, centred in 5 to 10 mV over the corners
-XMh DA NB HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.75 l=4 ad=1.05 as=1.05 pd=4.7 ps=4.7
+* and mismatch: w = 1.68 leaves 5.01 mV at ss_cold and 9.93 mV at ff_hot over 20 samples (detector_block)
+XMh DA NB HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=4 ad=1.008 as=1.008 pd=4.56 ps=4.56
 XMhs HS PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * second stage, the clamp's mirror against about 0.23 uA of sink, drawn only while pumping
-* The sink is short to keep X2 small, so its current follows NB only roughly.
-XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* The sink is short to keep X2 small, so its current follows NB only roughly. XMsp is narrow to keep O1
+* light: at 2 um the slowest of 20 mismatch samples at ss_cold took 215 ns to decide, at 0.84 um 196 ns.
+XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2
 
 * bias-ready detect, a weak pull-up of ten long devices against 4 references

@@ -290,7 +290,10 @@ Review of the changed plan
      - serious
      - The planted fault shrinks all eight flying capacitors to a third.
      - Fault flying_caps_third.patch: pump_strength falls to 1.71 pC (tt), 1.43 pC (ss_cold) and 1.89 pC
-       (ff_hot) against 3.5 pC, caught. It moves the charge per clock that the model will take.
+       (ff_hot) against 3.5 pC, caught. The model bench at tt on the patched copy (signoff sim model,
+       tt, no samples) takes the charge per clock at 4.75 V as 1.71 pC against 5.48 pC unpatched (pump_block,
+       tt), a factor of 0.31, and 3.17 pC against 9.39 pC at VPP = VDD; its start-up then stops with VPP at
+       4.09 V after 245 us, short of 4.75 V, so the row model_startup has no value and fails.
    * - D4
      - A window one cycle short passes a bench that compares with a tolerance.
      - serious
@@ -364,11 +367,16 @@ cells.
      - Over 12 mismatch samples at ss_cold one comparator took 233 ns to decide, against 200 ns. The mismatch
        rows ran at tt only.
      - minor
-     - The detector's mismatch rows run at every corner. A wider second-stage sink was tried.
-     - Own row detector_delay_mismatch (20 samples at each corner): 214.6 ns at worst at ss_cold, missed. A 4 um sink gave 182.7 ns at worst at ss_cold but raised the detector current to 0.625 uA, over its 0.6 uA budget, so the sink stays at 3 um and the ss_cold miss stands on the pending list.
+     - The detector's mismatch rows run at every corner. A wider second-stage sink and wider and narrower
+       second-stage PMOS were tried.
+     - Own row detector_delay_mismatch (signoff sim detector_block, 20 samples at each corner): 196.4 ns at
+       worst at ss_cold, 118.9 ns at tt and 85.4 ns at ff_hot, met, with the second-stage PMOS narrowed from 2 to
+       0.84 um. A 4 um sink had given 182.7 ns but 0.625 uA from VDD, over the detector's 0.6 uA.
    * - F3
      - Over mismatch at ss_cold the hysteresis fell to 4.90 mV, below 5 mV.
      - minor
-     - Hysteresis device widened from 1.68 to 1.75 um to centre it over the corners.
-     - Own rows detector_hysteresis_mismatch (20 samples at each corner): 5.26 mV at least (ss_cold) and 10.38 mV at most (ff_hot). The high side misses at ff_hot
-       and stands on the pending list.
+     - The hysteresis device was tried at 1.8 and 1.75 um, which left up to 10.38 mV at ff_hot, and set to
+       1.68 um.
+     - Own rows detector_hysteresis_mismatch (signoff sim detector_block, 20 samples at each corner): 5.01 mV
+       at least (ss_cold) and 9.93 mV at most (ff_hot), 6.47 to 8.01 mV at tt; met, with little room at either
+       end.

@@ -8,18 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy  # noqa: E402
-
-
-def read_wrdata(path, names):
-    """wrdata writes a time column before each vector's column."""
-    try:
-        table = numpy.loadtxt(path)
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"plot: cannot read {path}: {error}")
-    if table.ndim != 2 or table.shape[1] != 2 * len(names):
-        raise SystemExit(f"plot: {path} has {table.shape[-1]} columns, expected {2 * len(names)}")
-    return table[:, 0], {name: table[:, 2 * i + 1] for i, name in enumerate(names)}
+from wrdata import WaveError, read_wrdata  # noqa: E402
 
 
 def main(argv=None):
@@ -31,7 +20,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     print(f"plot: reading {args.data}")
-    time, waves = read_wrdata(args.data, ["vpp", "out", "in"])
+    try:
+        time, waves = read_wrdata(args.data, ["vpp", "out", "in"])
+    except WaveError as error:
+        raise SystemExit(f"plot: {error}")
     time_us = time * 1e6
     if args.zoom:
         keep = (time_us >= args.zoom[0]) & (time_us <= args.zoom[1])

@@ -84,7 +84,7 @@ VDD until the bias is ready, and the worst figure on any 1.8 V device in that ru
 gave the VREF side nothing and the tail pulled the first-stage output to 0 V. The 1.8 V load then saw 1.9798 V at
 ff_hot (stress bench), which a g5v0d10v5 pull-up held off only until the bias was ready. A diode-connected HV
 PMOS from VDD to that output now carries the VREF side's excess current, so the output stays within a threshold
-of VDD, and the second-stage PMOS mirrors it with a gain of 19. A replica second stage on an HV mirror load (376 ns
+of VDD, and the second-stage PMOS mirrors it (then with a gain of 19, now 8). A replica second stage on an HV mirror load (376 ns
 at tt) and a VDD-tracking diode clamp (175 ns at tt) were tried first and were too slow, because the output had
 to travel 0.35 to 0.6 V to the second stage's trip.
 
@@ -92,6 +92,15 @@ to travel 0.35 to 0.6 V to the second stage's trip.
 Longer devices at the same W/L carry less current (1.8 x 6 um gave 1.8 nA at ss_cold, 1.2 x 4 um 3.13 nA), so the
 divider is 2.5 x 3 um, which draws 4.2 nA at ss_cold and 384 nA at ff_hot (detector_block) and spreads VPP by 28
 to 31 mV.
+
+**Decision and hysteresis over mismatch.** Over 20 mismatch samples at ss_cold the slowest comparator took
+214.6 ns with a 2 um second-stage PMOS (XMsp), and the hysteresis reached 10.38 mV at ff_hot with a 1.75 um
+hysteresis device (detector_block). The slow sample's input offset takes much of the 7 mV overdrive, so O1 moves
+slowly, and the wide XMsp loads it. A 4 um sink gave 182.7 ns but drew 0.625 uA from VDD, over the detector's
+0.6 uA, and a 3 um XMsp gave 234.6 ns. XMsp at 1.2, 1.0 and 0.84 um gave 200.8, 196.3 and 196.4 ns; at 1.0 um
+the lowest hysteresis was 4.99 mV. With XMsp at 0.84 um and the hysteresis device at 1.68 um, the 20 samples
+give 196.4 ns at worst and 5.01 to 9.93 mV over the three corners. A 1.72 um hysteresis device gave 5.17 mV at
+ss_cold but 10.22 mV at ff_hot, so the corners leave the hysteresis about 0.07 mV of room in all.
 
 **Delay measured from the tap crossing.** Timing the decision from the tap crossing its 7 mV point failed in two
 ways. At ff_hot the AC ratio is 2% low, so the tap crept over that point after the comparator had tripped and the

@@ -106,7 +106,7 @@ whole-circuit start-up.
 
 With the tap far below VREF, the first stage's mirror gave the VREF side no current and its output fell to VSS,
 which put the whole supply across a 1.8 V load device. A diode-connected HV PMOS from VDD to the first-stage
-output now carries the VREF side's excess current, and the second-stage PMOS mirrors it with a gain of 19, so the
+output now carries the VREF side's excess current, and the second-stage PMOS mirrors it with a gain of 8, so the
 second stage compares currents and the output swings little before it trips. The tail is 0.35 uA at tt.
 
 The divider PMOS are 2.5 x 3 um, 6.25 times the former gate area, because mismatch spread VPP by 59 mV (one

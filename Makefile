@@ -8,6 +8,7 @@ IVERILOG ?= iverilog
 RTL := rtl/tmctl.sv
 MODEL := rtl/model/model_params.sv $(sort $(wildcard rtl/model/*_model.sv))
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
+GDS := $(BUILD)/gds/hvcore.gds $(BUILD)/gds/bias.gds
 
 .PHONY: all rtl tmbench tmreset system plots plot-startup plot-ripple plot-edges datasheet layout layout-png test unit crossings flow testcode-sweep clean
 
@@ -35,17 +36,17 @@ system: rtl
 PLOTS := $(BUILD)/plots
 PLOT_CORNERS := tt ss_cold ff_hot
 
-$(PLOTS)/startup_%/done: rtl layout
+$(PLOTS)/startup_%/done: $(COSIM) $(GDS)
 	rm -rf $(dir $@)
 	signoff sim signoff/olaboost.toml system --corner $* --samples 0 --at din=0 --at iload=1u --out $(dir $@)
 	touch $@
 
-$(PLOTS)/ripple_tt/done: rtl layout
+$(PLOTS)/ripple_tt/done: $(COSIM) $(GDS)
 	rm -rf $(dir $@)
 	signoff sim signoff/olaboost.toml regulation --corner tt --samples 0 --at iload=1u --out $(dir $@)
 	touch $@
 
-$(PLOTS)/lsdelay_tt/done: layout
+$(PLOTS)/lsdelay_tt/done: $(GDS)
 	rm -rf $(dir $@)
 	signoff sim signoff/olaboost.toml lsdelay --corner tt --samples 0 --at vpp=5.0 --out $(dir $@)
 	touch $@
@@ -57,7 +58,8 @@ plot-startup: $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/startup_$(corner)/done)
 	mkdir -p doc/img
 	$(PYTHON) tools/plot_sheet.py startup doc/img/startup_corners.png \
 	  $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/startup_$(corner)/spec/system/*/waves.txt) \
-	  --labels $(PLOT_CORNERS) --title "VPP at start-up, 1 uA load (system bench, runs $(PLOTS)/startup_*)"
+	  --labels $(PLOT_CORNERS) --enable 2 \
+	  --title "VPP at start-up, 1 uA load (system bench, runs $(PLOTS)/startup_*)"
 	$(PYTHON) tools/plot_waves.py $(PLOTS)/startup_tt/spec/system/*/waves.txt doc/img/startup.png \
 	  --title "Start-up and eight input edges, tt, 1 uA load (system bench, run $(PLOTS)/startup_tt)"
 
@@ -69,7 +71,7 @@ plot-ripple: $(PLOTS)/ripple_tt/done
 plot-edges: $(PLOTS)/lsdelay_tt/done
 	mkdir -p doc/img
 	$(PYTHON) tools/plot_sheet.py edges doc/img/ls_edges.png $(PLOTS)/lsdelay_tt/spec/lsdelay/*/edges.txt \
-	  --title "Level shifter, extracted hvcore, tt, VPP 5.0 V (lsdelay bench, run $(PLOTS)/lsdelay_tt)"
+	  --title "Level shifter and driver, extracted hvcore, tt, VPP 5.0 V (run $(PLOTS)/lsdelay_tt)"
 
 # Table of rows in doc/datasheet.md from a sign-off run
 RUN ?= $(BUILD)/signoff/olaboost
@@ -80,7 +82,7 @@ datasheet:
 DEVICES := $(BUILD)/devices
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/gds/hvcore.gds $(BUILD)/gds/bias.gds
+layout: $(GDS)
 
 $(DEVICES)/devices.done: layout/devices.tcl
 	mkdir -p $(DEVICES)
@@ -117,12 +119,12 @@ flow:
 SWEEP := $(BUILD)/sweep
 SWEEP_CORNERS := tt ss_cold ff_hot
 
-$(SWEEP)/%/model.done: rtl
+$(SWEEP)/%/model.done: $(COSIM)
 	rm -rf $(SWEEP)/$*/model
 	signoff sim signoff/olaboost.toml model --corner $* --samples 0 --out $(SWEEP)/$*/model
 	touch $@
 
-$(SWEEP)/%/testcode.done: rtl
+$(SWEEP)/%/testcode.done: $(COSIM)
 	rm -rf $(SWEEP)/$*/testcode
 	signoff sim signoff/olaboost.toml testcode --corner $* --samples 0 --out $(SWEEP)/$*/testcode
 	touch $@

@@ -26,8 +26,9 @@ def startup(args):
     for label, path in zip(args.labels, args.data):
         print(f"plot: reading {path}")
         time, waves = read_wrdata(path, ["vpp", "out", "in"])
-        keep = time * 1e6 <= args.stop
-        axis.plot(time[keep] * 1e6, waves["vpp"][keep], label=label)
+        shown_us = time * 1e6 - args.enable
+        keep = shown_us <= args.stop
+        axis.plot(shown_us[keep], waves["vpp"][keep], label=label)
     axis.axhline(4.75, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("time from enable (us)")
     axis.set_ylabel("VPP (V)")
@@ -68,12 +69,12 @@ def edges(args):
         keep = (shift_ns >= -args.before) & (shift_ns <= args.after)
         axis.plot(shift_ns[keep], waves["vpp"][keep], label="VPP", color="tab:blue", linestyle="--", linewidth=0.8)
         axis.plot(shift_ns[keep], waves["in"][keep], label="IN", color="tab:green")
-        axis.plot(shift_ns[keep], waves["out"][keep], label="OUT", color="tab:orange")
+        axis.plot(shift_ns[keep], waves["out"][keep], label="OUT, 200 fF", color="tab:orange")
         axis.set_title(name, fontsize=9)
         axis.set_xlabel("time from IN at VDD/2 (ns)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("voltage (V)")
-    axes[1].legend(loc="center right", fontsize=8)
+    axes[1].legend(loc="center left", fontsize=8)
     figure.suptitle(args.title, fontsize=10)
     save(figure, args.png)
 
@@ -86,7 +87,8 @@ def main(argv=None):
     one.add_argument("png")
     one.add_argument("data", nargs="+")
     one.add_argument("--labels", nargs="+", required=True)
-    one.add_argument("--stop", type=float, default=150, help="last time shown (us)")
+    one.add_argument("--enable", type=float, default=2.0, help="time of the enable edge in the run (us)")
+    one.add_argument("--stop", type=float, default=150, help="last time shown, from the enable edge (us)")
     one.add_argument("--title", default="VPP at start-up")
     one.set_defaults(draw=startup)
 
@@ -100,7 +102,7 @@ def main(argv=None):
     one.add_argument("png")
     one.add_argument("data")
     one.add_argument("--before", type=float, default=5, help="time shown before the edge (ns)")
-    one.add_argument("--after", type=float, default=40, help="time shown after the edge (ns)")
+    one.add_argument("--after", type=float, default=200, help="time shown after the edge (ns)")
     one.add_argument("--title", default="Level-shifter edges")
     one.set_defaults(draw=edges)
 

@@ -75,8 +75,9 @@ plot-edges: $(PLOTS)/lsdelay_tt/done
 
 # Table of rows in doc/datasheet.md from a sign-off run
 RUN ?= $(BUILD)/signoff/olaboost
+LABEL ?= the sign-off run in $(RUN)
 datasheet:
-	$(PYTHON) tools/datasheet_rows.py $(RUN)
+	$(PYTHON) tools/datasheet_rows.py $(RUN) --label '$(LABEL)'
 
 # hvcore and bias layouts from the kit's device generators and the placement scripts
 DEVICES := $(BUILD)/devices

@@ -63,6 +63,8 @@ def test_a_command_bench_is_logic(run):
     assert write(run) == 0
     fields = table_line((run / "datasheet.md").read_text(), "logic_bench")
     assert fields[3] == "0"
+    # two equal values are one figure with their count
+    assert fields[4] == "0 (2)"
     assert fields[6] == "logic"
 
 

@@ -47,8 +47,9 @@ forward-biased by more than 0.33 V at any rail level from VDD to 5.25 V at the s
 crossings), so the substrate PNP of the PMOS drains
 takes less than 0.01% of the pumped charge (pump_pnp).
 
-After power-up the detector holds PEN low until its bias-ready flag rises, about 10 us after the supply at tt
-(system bench), so VPP starts to rise then and reaches 4.75 V 69 us after enable at tt.
+After power-up the detector holds PEN low until its bias-ready flag rises, about 5 us after the supply has
+settled at tt and 8 us at ss_cold (system bench, runs of `make plots`), so VPP starts to rise then and reaches
+4.75 V 69 us after enable at tt.
 
 The level shifter holds its coupling capacitors' low plates at IN and its complement. An input edge kicks both
 latch nodes toward the new state, and a current-limited pull-down pulse on the node that must be low finishes the
@@ -80,39 +81,138 @@ the code and the counter.
 The input rate is limited by the floor rail, which must recover after each flip. The lsdelay bench runs 100 edges
 1 us apart and the floor bench eight edges 4 us apart; faster sequences were not simulated.
 
+
 ## Characteristics
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24, at the corners tt
-(1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). The README's table lists every row, and
-`doc/crossings.md` the block benches at the crossings of the ranges.
+The figures come from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24 (`signoff run
+signoff/olaboost.toml`), at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
+Benches that hold the clock generator, pump or detector simulate those blocks from their schematics; hvcore and
+bias are simulated from their extracted layouts (capacitance only) in every bench. The table of every row, with
+its limit and figure at each corner, is at the end of this sheet.
 
 | quantity | condition | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| VPP, lowest to highest in regulation | 0 to 1 uA | 4.961 to 5.020 | 4.951 to 5.021 | 4.937 to 5.024 | V |
-| VPP, lowest to highest over mismatch | 20 samples, tt | | 4.903 to 5.042 | | V |
-| VPP, mean less and plus 3 sigma | 20 samples, tt | | 4.893 to 5.063 | | V |
-| Hysteresis at the tap | detector block bench | 5.8 | 7.4 | 9.3 | mV |
-| Comparator decision, 7 mV overdrive | | 161 | 105 | 85 | ns |
+| VPP, lowest to highest in regulation | 0 and 1 uA | 4.963 to 5.018 | 4.953 to 5.015 | 4.940 to 5.021 | V |
+| Enable to VPP at 4.75 V | 1 uA load | 90.3 | 68.6 | 54.1 | us |
 | Supply power | 1 uA load | | 15.6 | | uW |
-| Efficiency | 1 uA load | | 32.0 | | % |
-| Enable to VPP at 4.75 V | 1 uA load | 90.3 | 68.7 | 54.1 | us |
+| Efficiency, load power over supply power | 1 uA load | | 32.0 | | % |
+| Hysteresis at the tap | detector block bench | 5.53 | 7.06 | 8.83 | mV |
+| Comparator decision, 7 mV overdrive | tap rising | 142 | 92 | 72 | ns |
+| Divider current | VPP 5 V | 4.2 | 61 | 384 | nA |
 | Pump charge per clock | VPP 4.75 V | 4.70 | 5.48 | 5.99 | pC |
 | Pump drain forward bias | VPP from VDD to 5.25 V | 293 | 308 | 328 | mV |
 | Substrate charge through the drain PNP | VPP 3 to 4.75 V | 0.008 | 0.007 | 0.006 | % |
-| Level-shifter delay into the driver | worse edge, extracted | 8.06 | 4.76 | 3.37 | ns |
-| Level-shifter energy per input cycle | VPP 4.75 to 5.25 V, extracted | 6.3 | 6.8 | 7.8 | pJ |
-| Charge from VPP per refresh | extracted | 0.240 | 0.203 | 0.192 | pC |
-| Output held at DC, from its rail | 85 C, extracted | 0.002 | 0.004 | 0.012 | mV |
-| Held current beyond the floor bleed | 85 C, extracted | 0.54 | 0.92 | 2.39 | nA |
-| Test code difference | 1 uA less 0.5 uA | 13 | 11 | 11 | counts |
+| Level-shifter delay into the driver | worse edge | 7.8 | 4.5 | 3.2 | ns |
+| OUT falling after IN falls | tt, VPP 5.0 V, 200 fF | | 121 | | ns |
+| Level-shifter energy per input cycle | VPP 4.75 to 5.25 V | 5.8 to 6.3 | 6.4 to 6.8 | 7.3 to 7.8 | pJ |
+| Charge from VPP per refresh | | 0.240 | 0.203 | 0.192 | pC |
+| Output held at DC, from its rail | 85 C | 0.002 | 0.004 | 0.012 | mV |
+| Held current beyond the floor bleed | 85 C | 0.54 | 0.92 | 2.39 | nA |
+| Largest voltage on any device | whole circuit | 5.14 | 5.21 | 5.25 | V |
+| Largest voltage on a 1.8 V device | whole circuit | 1.30 | 1.21 | 1.49 | V |
+| Test code difference | 1 uA less 0.5 uA | 14 | 11 | 9 | counts |
+| Model start-up against the transistors | 1 uA load | 3.7 | 0.6 | 7.0 | % |
 
-The power splits as follows at tt with 1 uA (power split bench, run while the design was repaired, before the
-core was drawn): pump 10.4 uW, clock generator 1.0 uW, detector 1.0 uW, bias 0.24 uW and hvcore 0.40 uW from VDD.
+The falling OUT figure is read from the level-shifter edge plot's run (`make plots`, lsdelay bench at tt and
+VPP 5.0 V): the driver's pull-down turns on only after a break-before-make delay, so OUT falls about 120 ns after
+IN, while its rise starts within 10 ns.
 
-The efficiency stretch of 35% at tt and the level-shifter energy stretch of 2 pJ are not met. The drawn core's
-refresh pulses draw 0.19 to 0.24 pC from VPP each, two per input cycle, which alone costs about 2 pJ. The
-efficiency was 36% in a sign-off run made before the core was drawn and is 32% with the drawn core. Over mismatch the comparator's decision reaches 215 ns at ss_cold
-and its hysteresis 10.4 mV at ff_hot, both listed as open.
+Two stretch rows are missed. The efficiency is 32.0% against 35% at tt, and the level shifter's energy per input
+cycle is 5.8 to 7.8 pJ against 2 pJ. The drawn core's refresh pulses draw 0.19 to 0.24 pC from VPP each, two per
+input cycle, which alone costs about 2 pJ.
+
+## Power split
+
+At tt with a 1 uA load (power split bench, in the same sign-off run): 15.43 uW from VDD in all, of which the pump
+takes 12.15 uW, the clock generator 1.25 uW, the detector 1.05 uW (0.58 uA), hvcore 0.75 uW and the bias 0.24 uW.
+The pump delivers 6.33 uW into VPP (52% of its input); the load takes 4.98 uW of that, the divider 0.28 uW
+(57 nA) and hvcore's refresh 1.06 uW (213 nA). The regulation bench reads 15.58 uW in all at the same point, over its
+own window.
+
+With no load at ss_cold the detector and hvcore draw 253 nA from VPP, against the 100 nA that keeps the zero-load
+regulation cycle short (13.1 us there).
+
+## Mismatch spreads
+
+Each spread is over 20 mismatch samples with fixed seeds, in the same sign-off run.
+
+| quantity | corner | least to greatest | limit |
+|---|---|---|---|
+| VPP highest in regulation, 0 and 1 uA | tt | 4.966 to 5.040 V | at most 5.25 V |
+| VPP lowest in regulation, 0 and 1 uA | tt | 4.905 to 4.983 V | at least 4.75 V |
+| VPP highest, mean plus 3 sigma | tt | 5.059 V | at most 5.2 V |
+| VPP lowest, mean less 3 sigma | tt | 4.896 V | at least 4.8 V |
+| Comparator decision, 7 mV overdrive | tt / ss_cold / ff_hot | 71.6 to 118.9 / 110.7 to 196.4 / 57.0 to 85.4 ns | at most 200 ns |
+| Hysteresis at the tap | tt / ss_cold / ff_hot | 6.47 to 8.01 / 5.01 to 6.42 / 8.26 to 9.93 mV | 5 to 10 mV |
+| Rising trip less VREF at the tap, 3 sigma | tt / ss_cold / ff_hot | -6.39 to 5.96 / -5.81 to 6.60 / -6.57 to 5.72 mV | -8 to 8 mV |
+| Level-shifter delay, rising and falling | tt, VPP 4.75 V | 4.38 to 4.58 and 4.20 to 4.41 ns | at most 20 ns |
+| Input edges through the refresh pulse | tt, VPP 4.75 V | 100 of 100 in every sample | 100 |
+
+The hysteresis has little room: the corners alone take it from 5.5 mV (ss_cold) to 8.8 mV (ff_hot), and
+mismatch spreads it by about 1.5 mV more at each corner. The slowest comparator at ss_cold, 196.4 ns, is the
+sample whose input offset takes most of the 7 mV overdrive. The detector's decision and hysteresis were run over
+mismatch only at the three sign-off corners.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges (slow and cold, and fast
+and hot at low supply, each with high and with low R and C), with `make crossings`; CI does not run them. Every
+row was met at every crossing. The closest figures are the level shifter's rising delay, 19.0 ns against 20 ns
+with slow transistors and low R and C, and the pump's charge per clock, 3.72 pC against 3.5 pC there. The
+figures and the runs that made them are in the crossings note (`doc/crossings.md`).
+
+## Test code against load
+
+The test code was read on the real-number model with tmctl from 0 to 1 uA in steps of 0.05 uA at each corner,
+with the transistors at 0.5 and 1 uA beside it (`make testcode-sweep`; table in `doc/testcode_sweep.md`). The
+model's code rises monotonically with load at every corner, by 24.1 counts/uA at tt, 27.8 at ss_cold and 22.1
+at ff_hot (least-squares slopes), from 7, 7 and 13 counts at no load. The transistors' codes lie within one count
+of the model's at every corner and both loads. Two adjacent loads may read the same code, since a
+code counts whole half cycles of one window.
+
+![Test code against load](img/testcode.png)
+
+## Model
+
+`rtl/model/` is a real-number SystemVerilog model of the pump, detector, clock gating and level shifter with the
+transistor top's ports (CLK, EN, IN, VREF and VPP as reals, OUT, PENS, and the rail load ILOAD as a real). It
+reads as its equations: the pump's charge per clock against VPP, interpolated between eight levels, delivered as
+an average current in each half cycle that PENS allows; the reservoir as C dV/dt = I, with the pump's stage
+reservoirs added as a share of their capacitance; the detector's rising trip, its falling trip (hysteresis) and
+its decision delays on both edges; clkgen's gating at each clock edge; and the level shifter's delays on both
+edges. The model bench (`signoff sim signoff/olaboost.toml model`) runs the block benches at the same corner for
+every parameter, then the model's start-up in Icarus and the transistors' start-up, and prints the difference.
+
+| corner | model | transistors | difference | charge per clock at 4.75 V | rail and stage capacitance |
+|---|---|---|---|---|---|
+| tt | 68.22 us | 68.62 us | 0.59% | 5.48 pC | 101.7 pF |
+| ss_cold | 86.88 us | 90.23 us | 3.71% | 4.70 pC | 113.6 pF |
+| ff_hot | 57.88 us | 54.09 us | 7.01% | 5.99 pC | 90.4 pF |
+
+Under the planted fault that shrinks the flying capacitors to a third, the model bench takes the charge per clock
+at 4.75 V as 1.71 pC at tt instead of 5.48 pC, and the model's start-up never reaches 4.75 V (design review, D3).
+
+The model leaves out: the bias-ready delay after power-up (it pumps from enable); the detector's offset and its
+dependence on overdrive, so its delays are those at 7 mV of overdrive; the supply current of every block, so it
+gives no power or efficiency; the charge per clock's dependence on the supply and on the clock frequency (it holds
+one corner's figures at 1 MHz); the ripple within a half cycle; the substrate PNP and all leakage; the divider's
+current below 5 V (it is taken at 5 V at every level); and the level shifter's floor rail, refresh failures and
+its break-before-make driver, so OUT follows IN after the two measured delays only.
+
+## Test-mode controller
+
+tmctl is synthesisable SystemVerilog (`rtl/tmctl.sv`). Its benches, in the same sign-off run:
+
+- tmbench: 21 checks, 0 failed. 17 directed cases drive PENS with patterns of exact count (constant duty, PENS
+  high in the 128th cycle and the one after it, windows back to back, a burst across a window's end, TEST dropped
+  mid-window and in a window's last cycle, RST_N in a window, scan-in patterns) and compare each code read through
+  SO with no tolerance. Four cases put the model's PENS on tmctl in regulation at 0, 0.25, 0.5 and 1 uA and
+  compare with the model's charge balance within 2 counts.
+- tmreset: reset held with the other inputs unknown and then toggling, released, a window with PENS toggling and
+  the code register shifted out twice; 419 samples of SO before CLK edges, 0 unknown.
+- flow: the stock OpenROAD flow on sky130_fd_sc_hd, 186 cells and 1,620 um2 of cells in a 5,017 um2 die, routed
+  with 0 violations; worst setup slack 293.5 ns and hold slack 0.128 ns over the slow (ss, 100 C, 1.60 V) and fast
+  (ff, -40 C, 1.95 V) corners with a 5% derate.
 
 ## Drawn core
 
@@ -121,15 +221,159 @@ latch: 119.6 x 142.3 um (17,027 um2). The latch pair, the pull-down pair with it
 capacitors mirror about one axis. The latch NMOS and the driver's gate NMOS sit in isolated p-wells on VFLOOR
 inside deep n-wells, and the floor capacitor's bottom plate is on VFLOOR. The bias reference is drawn by
 `layout/bias.py` (116.1 x 74.9 um, 8,694 um2). Both are clean in the kit's KLayout deck and in Magic's rules and
-match their schematics in LVS. Antenna rules were not run.
+match their schematics in LVS (sign-off's hvcore configuration, in the same CI run).
 
 ![hvcore layout](img/hvcore_layout.png)
 
 ## Plots
 
-![Start-up and eight input edges](img/startup.png)
+Each plot is redrawn by `make plots` from its own runs in `build/plots/`, which the plot's title names: the system
+bench at each corner with the input low during start-up and a 1 uA load, the regulation bench at tt with 1 uA,
+and the lsdelay bench at tt with VPP at 5.0 V. The test-code plot comes from `make testcode-sweep` and the layout
+picture from `make layout-png`.
 
-![Eight input edges](img/edges.png)
+![VPP at start-up at each corner](img/startup_corners.png)
 
-Both plots are from the system bench at tt with the input low during start-up and a 1 uA load, and are redrawn
-by `make plots`.
+![Start-up and eight input edges at tt](img/startup.png)
+
+![VPP and PENS in regulation](img/ripple.png)
+
+![Level shifter and driver edges](img/ls_edges.png)
+
+## What was not run
+
+- Layout of the clock generator, pump, detector and the top level: they are simulated from their schematics, with
+  junction areas and estimated wire loads. Extraction of hvcore and bias is capacitance only; resistance was not
+  extracted.
+- Antenna rules on the drawn cells; DRC and LVS of the whole chip.
+- Mismatch of the whole circuit's start-up, of the pump and of the clock generator; mismatch of VPP and the level
+  shifter only at tt.
+- Input sequences faster than one edge a microsecond, clocks other than 1 MHz, and VREF other than 1.000 V in the
+  whole circuit (the model scales its trips with VREF, but that was not compared with the transistors).
+- Temperatures and supplies between the corners and crossings, and aging.
+- The test code on the transistors at loads other than 0.5 and 1 uA.
+
+## Every row
+
+Netlist "schematic" marks a bench that holds a block simulated from its schematic (with hvcore and bias still
+extracted), "extracted" one whose blocks are all drawn, "model" the model bench and "logic" the controller's
+benches. Empty cells are corners that the row does not run.
+
+<!-- rows: generated by tools/datasheet_rows.py from build/signoff/olaboost -->
+Figures of the sign-off run that `.ci/run` made on a clean clone on 2026-12-24, at each corner over all its conditions and samples: one value, or the least
+and the greatest, with the count of values in brackets.
+
+| row | what it is | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|---|
+| vpp_max | VPP highest in regulation, ripple included (iload 0 and 1u) | at most 5.25 V | 5.013 to 5.015 (2) | 5.013 to 5.018 (2) | 5.016 to 5.021 (2) | schematic | regulation |
+| vpp_min | VPP lowest in regulation, ripple included (iload 0 and 1u) | at least 4.75 V | 4.953 to 4.962 (2) | 4.963 to 4.973 (2) | 4.94 to 4.949 (2) | schematic | regulation |
+| vpp_max_mismatch | VPP highest in regulation, over mismatch (iload 0 and 1u, 20 samples) | at most 5.25 V | 4.966 to 5.04 (40) |  |  | schematic | regulation |
+| vpp_min_mismatch | VPP lowest in regulation, over mismatch (iload 0 and 1u, 20 samples) | at least 4.75 V | 4.905 to 4.983 (40) |  |  | schematic | regulation |
+| power | Total supply power with 1 uA load (iload 1u) | at most 30 uW | 15.58 |  |  | schematic | regulation |
+| efficiency | Load power over supply power with 1 uA load (iload 1u) | at least 35 % (stretch) | 31.98 |  |  | schematic | regulation |
+| startup_time | Enable to VPP at 4.75 V (iload 1u, din 0 and 1) | at most 200 us | 68.62 to 68.65 (2) | 90.23 to 90.3 (2) | 54.09 to 54.1 (2) | schematic | system |
+| startup_match | VPP at 4.75 V to output matching input (iload 1u, din 0 and 1) | at most 2 us | 0 (2) | 0 (2) | 0 (2) | schematic | system |
+| main_tt | Input edges followed by the output within 2 us, typical corner (iload 1u, din 0 and 1) | at least 8 | 8 (2) |  |  | schematic | system |
+| main | Input edges followed by the output within 2 us (iload 1u, din 0 and 1) | at least 8 | 8 (2) | 8 (2) | 8 (2) | schematic | system |
+| bias_start | Bias start-up after the supply is within range (tramp 1u and 1m) | at most 10 us | 0 to 1.827 (2) | 0 to 3.554 (2) | 0 to 1.387 (2) | extracted | bias |
+| ls_delay_rise | Level-shifter delay into the driver, rising input (vpp 4.75 and 5.25) | at most 20 ns | 4.5 (2) | 7.8 (2) | 3.22 to 3.23 (2) | extracted | lsdelay |
+| ls_delay_fall | Level-shifter delay into the driver, falling input (vpp 4.75 and 5.25) | at most 20 ns | 4.28 (2) | 7.1 (2) | 3.07 (2) | extracted | lsdelay |
+| ls_energy | Level-shifter energy per input cycle, driver and load excluded (vpp 4.75 and 5.25) | at most 2 pJ (stretch) | 6.389 to 6.826 (2) | 5.845 to 6.296 (2) | 7.323 to 7.776 (2) | extracted | lsdelay |
+| hold_level | Outputs held at DC, distance from their rails (temp 85, vpp 4.75 and 5.25) | at most 50 mV | 0.004 to 0.004 (2) | 0.001 to 0.002 (2) | 0.009 to 0.012 (2) | extracted | hold |
+| hold_current | Current held at DC beyond the floor-rail bleed (temp 85, vpp 4.75 and 5.25) | at most 10 nA | 0.8644 to 0.9153 (2) | 0.5308 to 0.5404 (2) | 2.264 to 2.386 (2) | extracted | hold |
+| stress_hv | Largest voltage across two terminals of any device | at most 5.5 V | 5.205 | 5.143 | 5.245 | schematic | stress |
+| stress_lv | Largest voltage across two terminals of a 1.8 V device | at most 1.98 V | 1.211 | 1.301 | 1.489 | schematic | stress |
+| testcode | Test code at 1 uA less test code at 0.5 uA, 128 cycles | at least 4 counts | 11 | 14 | 9 | schematic | testcode |
+| model_startup | Model start-up time against the transistors | at most 15 % | 0.588 | 3.71 | 7.01 | model | model |
+| logic_bench | Test-mode bench failures | at most 0 | 0 |  |  | logic | tmbench |
+| logic_reset | Unknown outputs after reset | at most 0 | 0 |  |  | logic | tmreset |
+| flow_violations | Routing and design-rule violations of the routed controller | at most 0 | 0 |  |  | logic | flow |
+| flow_setup | Worst setup slack, slow and fast corners | at least 0 ns | 293.5 |  |  | logic | flow |
+| flow_hold | Worst hold slack, slow and fast corners | at least 0 ns | 0.128 |  |  | logic | flow |
+| detector_delay | Comparator decision at 7 mV of tap overdrive, tap rising | at most 200 ns | 91.7 | 141.9 | 72.4 | schematic | detector_block |
+| detector_hysteresis_low | Hysteresis at the tap, all of it below VREF | at least 5 mV | 7.058 | 5.531 | 8.826 | schematic | detector_block |
+| detector_hysteresis_high | Hysteresis at the tap, all of it below VREF | at most 10 mV | 7.058 | 5.531 | 8.826 | schematic | detector_block |
+| divider_current_low | Divider current at VPP 5 V | at least 3 nA | 60.97 | 4.16 | 384.4 | schematic | detector_block |
+| divider_current_high | Divider current at VPP 5 V | at most 500 nA | 60.97 | 4.16 | 384.4 | schematic | detector_block |
+| pump_strength | Pump charge per clock into 4.75 V | at least 3.5 pC | 5.481 | 4.703 | 5.988 | schematic | pump_block |
+| pump_forward_bias | Largest forward bias of any pump drain junction, VPP from VDD to 5.25 V | at most 400 mV | 308.1 | 292.6 | 328.1 | schematic | pump_block |
+| plate_gap | Gap between one bottom plate's fall and the other's rise, 10% points | at least 0 ns | 29.07 | 88.68 | 8.375 | schematic | clkgen_block |
+| phases_whole | Phases cut short by PEN | at most 0 | 0 | 0 | 0 | schematic | clkgen_block |
+| floor_recovery | Floor gap back within 0.1 V after a flip | at most 1 us | 0 | 0 | 0 | extracted | floor_block |
+| refresh_charge | Charge drawn from VPP by one refresh | at most 0.3 pC | 0.2029 | 0.2402 | 0.1923 | extracted | floor_block |
+| edges_near_refresh | Input edges swept through the refresh pulse that OUT followed (vpp 4.75 and 5.25) | at least 100 edges | 100 (2) | 100 (2) | 100 (2) | extracted | lsdelay |
+| ls_delay_rise_mismatch | Level-shifter delay, rising input, over mismatch (vpp 4.75, 20 samples) | at most 20 ns | 4.38 to 4.58 (20) |  |  | extracted | lsdelay |
+| ls_delay_fall_mismatch | Level-shifter delay, falling input, over mismatch (vpp 4.75, 20 samples) | at most 20 ns | 4.2 to 4.41 (20) |  |  | extracted | lsdelay |
+| edges_near_refresh_mismatch | Input edges swept through the refresh pulse that OUT followed, over mismatch (vpp 4.75, 20 samples) | at least 100 edges | 100 (20) |  |  | extracted | lsdelay |
+| pump_substrate_charge | Charge lost to substrate through the transfer PMOS drains' vertical PNP, against the charge pumped, VPP 3 to 4.75 V | at most 1 % | 0.006799 | 0.007764 | 0.005681 | schematic | pump_pnp |
+| startup_time_pnp | Enable to VPP at 4.75 V with the vertical PNP at each transfer PMOS drain (iload 1u) | at most 200 us | 64.64 | 83.2 | 52.1 | schematic | system_pnp |
+| stress_lv_margin | Largest voltage across two terminals of a 1.8 V device, 0.1 V inside the highest supply | at most 1.88 V | 1.211 | 1.301 | 1.489 | schematic | stress |
+| vpp_max_3sigma | VPP highest in regulation over mismatch, mean plus 3 sigma (iload 0 and 1u, 20 samples) | at most 5.2 V | 4.956 to 5.059 (4) |  |  | schematic | regulation |
+| vpp_min_3sigma | VPP lowest in regulation over mismatch, mean less 3 sigma (iload 0 and 1u, 20 samples) | at least 4.8 V | 4.895 to 5.003 (4) |  |  | schematic | regulation |
+| detector_supply | Detector current from VDD in regulation with 1 uA load (iload 1u) | at most 0.6 uA | 0.5812 |  |  | schematic | power_split |
+| vpp_drain_no_load | Current drawn from VPP by the detector and hvcore with no rail load (iload 0) | at least 100 nA |  | 252.7 |  | schematic | power_split |
+| detector_delay_mismatch | Comparator decision at 7 mV of tap overdrive, tap rising, in every mismatch sample (20 samples) | at most 200 ns | 71.6 to 118.9 (20) | 110.7 to 196.4 (20) | 57 to 85.4 (20) | schematic | detector_block |
+| detector_hysteresis_mismatch_low | Hysteresis at the tap in every mismatch sample (20 samples) | at least 5 mV | 6.472 to 8.011 (20) | 5.005 to 6.42 (20) | 8.258 to 9.934 (20) | schematic | detector_block |
+| detector_hysteresis_mismatch_high | Hysteresis at the tap in every mismatch sample (20 samples) | at most 10 mV | 6.472 to 8.011 (20) | 5.005 to 6.42 (20) | 8.258 to 9.934 (20) | schematic | detector_block |
+| detector_offset_high | Rising trip less VREF at the tap, mean plus 3 sigma (40 mV at VPP, 20 samples) | at most 8 mV | -6.389 to 5.959 (2) | -5.809 to 6.601 (2) | -6.572 to 5.716 (2) | schematic | detector_block |
+| detector_offset_low | Rising trip less VREF at the tap, mean less 3 sigma (40 mV at VPP, 20 samples) | at least -8 mV | -6.389 to 5.959 (2) | -5.809 to 6.601 (2) | -6.572 to 5.716 (2) | schematic | detector_block |
+| pump_substrate_disabled | Substrate current through the transfer PMOS drains' vertical PNP with the supply up and EN low (iload 1u) | at most 10 nA | 0.2929 | 0.05669 | 7.126 | schematic | system_pnp |
+
+Sign-off's own table of the same run, with its status of each row, as it wrote it:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| VPP highest in regulation, ripple included | at most 5.25 | 5.0208 | V | ff_hot iload=1u | 5.0129 | 5.0208 | met on the schematic |
+| VPP lowest in regulation, ripple included | at least 4.75 | 4.9402 | V | ff_hot iload=1u | 4.9402 | 4.9725 | met on the schematic |
+| VPP highest in regulation, over mismatch | at most 5.25 | 5.04 | V | tt iload=1u sample 1 | 4.9656 | 5.04 | met on the schematic |
+| VPP lowest in regulation, over mismatch | at least 4.75 | 4.9052 | V | tt iload=1u sample 6 | 4.9052 | 4.9831 | met on the schematic |
+| Total supply power with 1 uA load | at most 30 | 15.576 | uW | tt iload=1u | 15.576 | 15.576 | met on the schematic |
+| Load power over supply power with 1 uA load | at least 35 | 31.98 | % | tt iload=1u | 31.98 | 31.98 | missed on the schematic (stretch) |
+| Enable to VPP at 4.75 V | at most 200 | 90.297 | us | ss_cold din=1 iload=1u | 54.086 | 90.297 | met on the schematic |
+| VPP at 4.75 V to output matching input | at most 2 | 0 | us | tt din=0 iload=1u | 0 | 0 | met on the schematic |
+| Input edges followed by the output within 2 us, typical corner | at least 8 | 8 |  | tt din=0 iload=1u | 8 | 8 | met on the schematic |
+| Input edges followed by the output within 2 us | at least 8 | 8 |  | tt din=0 iload=1u | 8 | 8 | met on the schematic |
+| Bias start-up after the supply is within range | at most 10 | 3.5539 | us | ss_cold tramp=1u | 0 | 3.5539 | met |
+| Level-shifter delay into the driver, rising input | at most 20 | 7.8 | ns | ss_cold vpp=4.75 | 3.22 | 7.8 | met |
+| Level-shifter delay into the driver, falling input | at most 20 | 7.1 | ns | ss_cold vpp=4.75 | 3.07 | 7.1 | met |
+| Level-shifter energy per input cycle, driver and load excluded | at most 2 | 7.7763 | pJ | ff_hot vpp=5.25 | 5.8447 | 7.7763 | missed (stretch) |
+| Outputs held at DC, distance from their rails | at most 50 | 0.012 | mV | ff_hot temp=85 vpp=5.25 | 0.001 | 0.012 | met |
+| Current held at DC beyond the floor-rail bleed | at most 10 | 2.3857 | nA | ff_hot temp=85 vpp=5.25 | 0.53081 | 2.3857 | met |
+| Largest voltage across two terminals of any device | at most 5.5 | 5.2448 | V | ff_hot | 5.1425 | 5.2448 | met on the schematic |
+| Largest voltage across two terminals of a 1.8 V device | at most 1.98 | 1.4888 | V | ff_hot | 1.2109 | 1.4888 | met on the schematic |
+| Test code at 1 uA less test code at 0.5 uA, 128 cycles | at least 4 | 9 | counts | ff_hot | 9 | 14 | met on the schematic |
+| Model start-up time against the transistors | at most 15 | 7.01 | % | ff_hot | 0.588 | 7.01 | met on the schematic |
+| Test-mode bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and design-rule violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners | at least 0 | 293.51 | ns | tt | 293.51 | 293.51 | met |
+| Worst hold slack, slow and fast corners | at least 0 | 0.128 | ns | tt | 0.128 | 0.128 | met |
+| Comparator decision at 7 mV of tap overdrive, tap rising | at most 200 | 141.9 | ns | ss_cold | 72.4 | 141.9 | met on the schematic |
+| Hysteresis at the tap, all of it below VREF | at least 5 | 5.5307 | mV | ss_cold | 5.5307 | 8.8261 | met on the schematic |
+| Hysteresis at the tap, all of it below VREF | at most 10 | 8.8261 | mV | ff_hot | 5.5307 | 8.8261 | met on the schematic |
+| Divider current at VPP 5 V | at least 3 | 4.1601 | nA | ss_cold | 4.1601 | 384.45 | met on the schematic |
+| Divider current at VPP 5 V | at most 500 | 384.45 | nA | ff_hot | 4.1601 | 384.45 | met on the schematic |
+| Pump charge per clock into 4.75 V | at least 3.5 | 4.7031 | pC | ss_cold | 4.7031 | 5.9881 | met on the schematic |
+| Largest forward bias of any pump drain junction, VPP from VDD to 5.25 V | at most 400 | 328.12 | mV | ff_hot | 292.58 | 328.12 | met on the schematic |
+| Gap between one bottom plate's fall and the other's rise, 10% points | at least 0 | 8.3751 | ns | ff_hot | 8.3751 | 88.681 | met on the schematic |
+| Phases cut short by PEN | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Floor gap back within 0.1 V after a flip | at most 1 | 0 | us | tt | 0 | 0 | met |
+| Charge drawn from VPP by one refresh | at most 0.3 | 0.24016 | pC | ss_cold | 0.19226 | 0.24016 | met |
+| Input edges swept through the refresh pulse that OUT followed | at least 100 | 100 | edges | tt vpp=4.75 | 100 | 100 | met |
+| Level-shifter delay, rising input, over mismatch | at most 20 | 4.58 | ns | tt vpp=4.75 sample 3 | 4.38 | 4.58 | met |
+| Level-shifter delay, falling input, over mismatch | at most 20 | 4.41 | ns | tt vpp=4.75 sample 20 | 4.2 | 4.41 | met |
+| Input edges swept through the refresh pulse that OUT followed, over mismatch | at least 100 | 100 | edges | tt vpp=4.75 sample 1 | 100 | 100 | met |
+| Charge lost to substrate through the transfer PMOS drains' vertical PNP, against the charge pumped, VPP 3 to 4.75 V | at most 1 | 0.0077639 | % | ss_cold | 0.0056809 | 0.0077639 | met on the schematic |
+| Enable to VPP at 4.75 V with the vertical PNP at each transfer PMOS drain | at most 200 | 83.203 | us | ss_cold iload=1u | 52.104 | 83.203 | met on the schematic |
+| Largest voltage across two terminals of a 1.8 V device, 0.1 V inside the highest supply | at most 1.88 | 1.4888 | V | ff_hot | 1.2109 | 1.4888 | met on the schematic |
+| VPP highest in regulation over mismatch, mean plus 3 sigma | at most 5.2 | 5.0593 | V | tt iload=1u, 3sigma of 20 samples | 4.9563 | 5.0593 | met on the schematic |
+| VPP lowest in regulation over mismatch, mean less 3 sigma | at least 4.8 | 4.8955 | V | tt iload=1u, 3sigma of 20 samples | 4.8955 | 5.0026 | met on the schematic |
+| Detector current from VDD in regulation with 1 uA load | at most 0.6 | 0.58122 | uA | tt iload=1u | 0.58122 | 0.58122 | met on the schematic |
+| Current drawn from VPP by the detector and hvcore with no rail load | at least 100 | 252.74 | nA | ss_cold iload=0 | 252.74 | 252.74 | met on the schematic |
+| Comparator decision at 7 mV of tap overdrive, tap rising, in every mismatch sample | at most 200 | 196.4 | ns | ss_cold sample 9 | 57 | 196.4 | met on the schematic |
+| Hysteresis at the tap in every mismatch sample | at least 5 | 5.0055 | mV | ss_cold sample 5 | 5.0055 | 9.9341 | met on the schematic |
+| Hysteresis at the tap in every mismatch sample | at most 10 | 9.9341 | mV | ff_hot sample 11 | 5.0055 | 9.9341 | met on the schematic |
+| Rising trip less VREF at the tap, mean plus 3 sigma (40 mV at VPP) | at most 8 | 6.601 | mV | ss_cold, 3sigma of 20 samples | -6.5724 | 6.601 | met on the schematic |
+| Rising trip less VREF at the tap, mean less 3 sigma (40 mV at VPP) | at least -8 | -6.5724 | mV | ff_hot, 3sigma of 20 samples | -6.5724 | 6.601 | met on the schematic |
+| Substrate current through the transfer PMOS drains' vertical PNP with the supply up and EN low | at most 10 | 7.1258 | nA | ff_hot iload=1u | 0.056685 | 7.1258 | met on the schematic |
+<!-- end of rows -->

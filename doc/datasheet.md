@@ -47,9 +47,9 @@ forward-biased by more than 0.33 V at any rail level from VDD to 5.25 V at the s
 crossings), so the substrate PNP of the PMOS drains
 takes less than 0.01% of the pumped charge (pump_pnp).
 
-After power-up the detector holds PEN low until its bias-ready flag rises, about 5 us after the supply has
-settled at tt and 8 us at ss_cold (system bench, runs of `make plots`), so VPP starts to rise then and reaches
-4.75 V 69 us after enable at tt.
+After power-up the detector holds PEN low until its bias-ready flag rises, so VPP leaves its parked level about
+4 us after enable at tt and 7 us at ss_cold, as the start-up plot shows (system bench, runs of `make plots`), and
+reaches 4.75 V 69 us after enable at tt.
 
 The level shifter holds its coupling capacitors' low plates at IN and its complement. An input edge kicks both
 latch nodes toward the new state, and a current-limited pull-down pulse on the node that must be low finishes the
@@ -103,7 +103,6 @@ its limit and figure at each corner, is at the end of this sheet.
 | Pump drain forward bias | VPP from VDD to 5.25 V | 293 | 308 | 328 | mV |
 | Substrate charge through the drain PNP | VPP 3 to 4.75 V | 0.008 | 0.007 | 0.006 | % |
 | Level-shifter delay into the driver | worse edge | 7.8 | 4.5 | 3.2 | ns |
-| OUT falling after IN falls | tt, VPP 5.0 V, 200 fF | | 121 | | ns |
 | Level-shifter energy per input cycle | VPP 4.75 to 5.25 V | 5.8 to 6.3 | 6.4 to 6.8 | 7.3 to 7.8 | pJ |
 | Charge from VPP per refresh | | 0.240 | 0.203 | 0.192 | pC |
 | Output held at DC, from its rail | 85 C | 0.002 | 0.004 | 0.012 | mV |
@@ -113,9 +112,9 @@ its limit and figure at each corner, is at the end of this sheet.
 | Test code difference | 1 uA less 0.5 uA | 14 | 11 | 9 | counts |
 | Model start-up against the transistors | 1 uA load | 3.7 | 0.6 | 7.0 | % |
 
-The falling OUT figure is read from the level-shifter edge plot's run (`make plots`, lsdelay bench at tt and
-VPP 5.0 V): the driver's pull-down turns on only after a break-before-make delay, so OUT falls about 120 ns after
-IN, while its rise starts within 10 ns.
+The level-shifter delay is timed into the driver. On OUT itself, with 200 fF, the edge plot below (lsdelay
+bench at tt and VPP 5.0 V) shows the rise starting within 10 ns of IN and the fall only about 120 ns after it,
+because the driver's pull-down turns on after a break-before-make delay. No row times OUT's edges.
 
 Two stretch rows are missed. The efficiency is 32.0% against 35% at tt, and the level shifter's energy per input
 cycle is 5.8 to 7.8 pJ against 2 pJ. The drawn core's refresh pulses draw 0.19 to 0.24 pC from VPP each, two per

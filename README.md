@@ -23,7 +23,8 @@ The sign-off run that `.ci/run` made on a clean clone on 2026-12-24 met every ro
 own row, except two stretch rows: the efficiency (32.0% at tt against 35%) and the level shifter's energy per
 input cycle (5.8 to 7.8 pJ against 2 pJ). hvcore ends in `SIGNOFF PASS` and olaboost in `SIGNOFF PASS`, and the
 pending list is empty. The datasheet (`doc/datasheet.md`) holds every row with its limit and its figure at each
-corner, the power split, the mismatch spreads, the model's agreement and what was not run.
+corner, the power split, the mismatch spreads, the model's agreement and what was not run. That run took 1691 s
+on this machine (8 cores) and 201 minutes of CPU, so a 2-core machine needs about 101 minutes.
 
 | quantity | ss_cold | tt | ff_hot |
 |---|---|---|---|

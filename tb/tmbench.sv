@@ -121,20 +121,23 @@ module tmbench;
         expected = balance_code(load);
         start_window();
         wait_cycles(200);
-        mid_cycle();
-        TEST = 1'b0;
-        scan(value, 8'h00);
+        end_window(value);
         // Bursts of a few halves each open and end a window, so a window may hold one burst
         // more or less than the average: 2 counts at these loads.
         check_near(name, value, expected, 2.0);
     endtask
 
-    // End the window with TEST low, then read the code
-    task automatic read_code(input string name, input logic [7:0] expected);
-        logic [7:0] code;
+    // End the window with TEST low, then shift the code out
+    task automatic end_window(output logic [7:0] code);
         mid_cycle();
         TEST = 1'b0;
         scan(code, 8'h00);
+    endtask
+
+    // End the window and check its code
+    task automatic read_code(input string name, input logic [7:0] expected);
+        logic [7:0] code;
+        end_window(code);
         check(name, code, expected);
     endtask
 

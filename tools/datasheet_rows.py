@@ -138,8 +138,7 @@ def spread_text(numbers):
     return f"{number(min(numbers))} to {number(max(numbers))} ({len(numbers)})"
 
 
-def kind_of(row, lines, benches):
-    bench = row["figure"].split(".", 1)[0]
+def kind_of(bench, lines, benches):
     settings = benches.get(bench, {})
     if bench == "model":
         return "model"
@@ -160,7 +159,7 @@ def table_row(row, lines, corners, benches):
         else:
             cells.append("")
     bench = row["figure"].split(".", 1)[0]
-    kind = kind_of(row, lines, benches) if any(value is not None for _, value, _ in lines) else ""
+    kind = kind_of(bench, lines, benches) if any(value is not None for _, value, _ in lines) else ""
     fields = [row["name"], what_text(row), limit_text(row), *cells, kind, bench]
     return "| " + " | ".join(field.replace("|", r"\|") for field in fields) + " |"
 

@@ -155,16 +155,20 @@ def stage_reservoirs(folder, header, netlist):
     return caps, share
 
 
-def run_model(folder, param_file, iload_a):
-    """Compile the model and its start-up bench, and return the start-up time in us."""
-    image = Path(folder, "model_startup.vvp")
-    sources = [ROOT / "rtl/model/model_params.sv"] + sorted(ROOT.glob("rtl/model/*_model.sv"))
-    sources.append(ROOT / "tb/model_startup.sv")
-    print("model: compiling the real-number model", flush=True)
+def compile_model(image, benches):
+    """Compile the model, its parameter package first, with the given bench sources into an image."""
+    sources = [ROOT / "rtl/model/model_params.sv"] + sorted(ROOT.glob("rtl/model/*_model.sv")) + benches
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError("iverilog failed:\n" + compiled.stdout + compiled.stderr)
+    return image
+
+
+def run_model(folder, param_file, iload_a):
+    """Compile the model and its start-up bench, and return the start-up time in us."""
+    print("model: compiling the real-number model", flush=True)
+    image = compile_model(Path(folder, "model_startup.vvp"), [ROOT / "tb/model_startup.sv"])
     print("model: running the model's start-up", flush=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+model_params={param_file}", f"+iload={iload_a}"],
                             cwd=folder, capture_output=True, text=True)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from model_bench import BenchError, pick, read_figures  # noqa: E402
+from model_bench import BenchError, compile_model, pick, read_figures  # noqa: E402
 
 LOADS_UA = [round(0.05 * step, 2) for step in range(21)]
 TRANSISTOR_LOADS = {"code_0p5u": 0.5, "code_1u": 1.0}
@@ -33,14 +33,7 @@ def falls(loads, codes):
 
 
 def compile_bench(folder):
-    image = Path(folder, "model_testcode.vvp")
-    sources = [ROOT / "rtl/model/model_params.sv"] + sorted(ROOT.glob("rtl/model/*_model.sv"))
-    sources += [ROOT / "rtl/tmctl.sv", ROOT / "tb/model_testcode.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
-    return image
+    return compile_model(Path(folder, "model_testcode.vvp"), [ROOT / "rtl/tmctl.sv", ROOT / "tb/model_testcode.sv"])
 
 
 def model_code(image, params, load_ua):

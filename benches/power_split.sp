@@ -50,13 +50,21 @@ CwIN in 0 3f
 CwVREF vref 0 3f
 CwOUT out 0 5f
 
-* reservoir starts at 5.0 V
+* reservoir, stage inputs and flying nodes start settled
+* The pump sits at the top here, so its nodes are named without the olaboost level of benches/settled.inc.
+.param vstep={(5.0 - vdd) / 4}
 .ic v(vpp)=5.0
+.ic v(xpump.v2)={vdd + vstep} v(xpump.v3)={vdd + 2 * vstep} v(xpump.v4)={vdd + 3 * vstep}
+.ic v(xpump.a1)={vdd} v(xpump.b1)={vdd}
+.ic v(xpump.a2)={vdd + vstep} v(xpump.b2)={vdd + vstep}
+.ic v(xpump.a3)={vdd + 2 * vstep} v(xpump.b3)={vdd + 2 * vstep}
+.ic v(xpump.a4)={vdd + 3 * vstep} v(xpump.b4)={vdd + 3 * vstep}
+.option klu
 
 .control
 set num_threads=1
 save v(vpp) v(pens) v(vdd) i(VDD) i(Vload) i(Vclkgen) i(Vpump) i(Vdet) i(Vbias) i(Vhv) i(Vpumpout) i(Vdetvpp) i(Vhvvpp)
-tran 10n 250u 0 50n
+tran 10n 80u 0 50n
 let vddv = vecmax(v(vdd))
 let half = vddv / 2
 

@@ -22,15 +22,16 @@ Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
 
-* reservoir starts at 5.0 V
-.ic v(vpp)=5.0
+* reservoir, stage inputs and flying nodes start settled
+.include benches/settled.inc
+.option klu
 
 .control
 set num_threads=1
 save v(vpp) v(pens) v(vdd) i(VDD) i(Vload)
 
-* run 160 us, about four zero-load regulation cycles of 31 to 35 us
-tran 10n 160u 0 50n
+* run 80 us, three zero-load regulation cycles after the second burst
+tran 10n 80u 0 50n
 let vddv = vecmax(v(vdd))
 let half = vddv / 2
 

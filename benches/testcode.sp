@@ -21,7 +21,10 @@ Iload vload 0 pwl(0 0.5u 176u 0.5u 177u 1u)
 Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
-.ic v(vpp)=5.0
+
+* reservoir, stage inputs and flying nodes start settled
+.include benches/settled.inc
+.option klu
 
 * test-mode counter in co-simulation
 Vrst rst 0 pwl(0 0 1u 0 1.002u {vdd})

@@ -30,10 +30,10 @@ Xdut vdd 0 clk en in vref vpp out pens olaboost
 set num_threads=1
 save v(vpp) v(pens) v(vdd) i(VDD) i(Vload)
 
-* run to 80 us, and on to 120 us where fewer than four PENS falls have come by then
+* run to 60 us, and on to 120 us where fewer than three PENS falls have come by then
 * A sample whose rising trip sits below 5.0 V first droops to its falling trip, which takes up to 35 us
-* with no load, so its second burst can end after 40 us.
-stop when time > 80u
+* with no load, so its third burst can end after 60 us.
+stop when time > 60u
 tran 10n 120u 0 50n
 delete all
 let vddv = vecmax(v(vdd))
@@ -44,7 +44,7 @@ let half = vddv / 2
 let low = v(pens) lt $&half
 let points = length(low)
 let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
-if falls lt 4
+if falls lt 3
   resume
   let low = v(pens) lt $&half
   let points = length(low)

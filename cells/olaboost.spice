@@ -1,8 +1,11 @@
 * Olaboost top level
 .subckt olaboost VDD VSS CLK EN IN VREF VPP OUT PENS
 
+* supply lockout, which holds clkgen disabled until VDD is in range
+Xuvlo VDD VSS VREF EN ENPUMP lockout
+
 * clock, pump and regulation loop
-Xclk VDD VSS CLK EN PEN PH1 PH2 PENS clkgen
+Xclk VDD VSS CLK ENPUMP PEN PH1 PH2 PENS clkgen
 Xpump VDD VSS PH1 PH2 VPP pump
 Xdet VDD VSS VPP VREF IBC PEN vppdet
 Xbias VDD VSS IBC IBF bias
@@ -20,6 +23,7 @@ CwIBF IBF VSS 5f
 CwVPP VPP VSS 20f
 CwCLK CLK VSS 10f
 CwEN EN VSS 5f
+CwENPUMP ENPUMP VSS 5f
 CwIN IN VSS 3f
 CwVREF VREF VSS 3f
 CwOUT OUT VSS 5f

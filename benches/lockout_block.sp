@@ -27,7 +27,7 @@ meas tran v_release_v find v(vdd) when v(enpump)=0.75 rise=1
 meas tran v_engage_v find v(vdd) when v(enpump)=0.75 fall=1
 
 * enable held low from 0.9 V to 1.45 V
-meas tran park_slow_v max v(enpump) from=5u to=270u
+meas tran park_slow_v max v(enpump) from=5u to=330u
 
 * cell current at 1.8 V
 meas tran idd avg vlk#branch from=600u to=610u

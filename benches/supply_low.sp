@@ -4,12 +4,10 @@
 * settled = 1: rail in regulation at the corner's supply, stepped down to vhold at 10 us
 * settled = 0: rail discharged, supply ramped from 0 to vhold in 10 us
 .param vstart={settled*vdd}
-.param vstep={settled*vdd + (1-settled)*vhold}
-.param vrail={settled*5.0}
-.param vstage={settled*vdd}
+.param vmid={settled*vdd + (1-settled)*vhold}
 
 * supplies and references through source impedances
-VDD vdd 0 pwl(0 {vstart} 10u {vstep} 11u {vhold})
+VDD vdd 0 pwl(0 {vstart} 10u {vmid} 11u {vhold})
 VREF vrefs 0 {vref}
 Rref vrefs vref 1k
 Cref vref 0 1p
@@ -26,12 +24,21 @@ Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
 
-* reservoir and stage inputs at their regulated levels, or all discharged
-.ic v(vpp)={vrail} v(xdut.xpump.v2)={vstage + (vrail - vstage)/4}
-+ v(xdut.xpump.v3)={vstage + (vrail - vstage)/2} v(xdut.xpump.v4)={vstage + 3*(vrail - vstage)/4}
+* reservoir, stage inputs and flying nodes start settled
+.include benches/settled.inc
+
+* discharge the same nodes when the supply starts at 0 V; a later .ic overrides an earlier one
+.ic v(vpp)={settled * 5.0}
+.ic v(xdut.xpump.v2)={settled * (vdd + vstep)} v(xdut.xpump.v3)={settled * (vdd + 2 * vstep)}
++ v(xdut.xpump.v4)={settled * (vdd + 3 * vstep)}
+.ic v(xdut.xpump.a1)={settled * vdd} v(xdut.xpump.b1)={settled * vdd}
+.ic v(xdut.xpump.a2)={settled * (vdd + vstep)} v(xdut.xpump.b2)={settled * (vdd + vstep)}
+.ic v(xdut.xpump.a3)={settled * (vdd + 2 * vstep)} v(xdut.xpump.b3)={settled * (vdd + 2 * vstep)}
+.ic v(xdut.xpump.a4)={settled * (vdd + 3 * vstep)} v(xdut.xpump.b4)={settled * (vdd + 3 * vstep)}
 
 * run about twice as long as the pump takes to pass 5.25 V without the lockout
-* Settled at tt and 1.3 V that took 18 us after the step, discharged at ss_cold and 1.45 V 129 us.
+* Without it VPP passed 5.25 V 18 us after the step (settled, tt, 1.3 V; 8 us at ss_cold, 1.45 V) and
+* 129 us after the ramp's start (discharged, ss_cold, 1.45 V).
 .param tstop={settled*50u + (1-settled)*260u}
 .tran 10n {tstop} 0 50n
 .option klu

@@ -1,4 +1,5 @@
 * Supply lockout thresholds and current
+.csparam vddc={vdd}
 
 * supply: fast to 0.9 V, slowly through the lockout window and back, then held at 1.8 V
 Vdd vdd 0 pwl(0 0 5u 0.9 230u 1.35 580u 1.70 590u 1.8 610u 1.8 620u 1.70 970u 1.35)
@@ -43,5 +44,13 @@ meas tran park_fast_v max v(enpump)
 let park_slow = tran1.park_slow
 let park_max_v = (park_fast_v gt park_slow) * park_fast_v + (park_fast_v le park_slow) * park_slow
 echo "park_max_v = $&park_max_v"
+
+* supply ramped to the corner's level in 1 us, as in the system bench, to the release
+alter @vdd[pwl] = [ 0 0 1u $&vddc ]
+tran 10n 20u 0 50n
+let half = vddc / 2
+meas tran t_ready when v(enpump)=half rise=1
+let t_ready_us = t_ready * 1e6
+echo "t_ready_us = $&t_ready_us"
 .endc
 .end

@@ -43,7 +43,7 @@ XMlb O1 DB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=
 XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * second stage, eight copies of the clamp against a copy of the tail, X high once released
-* The sink sets how fast X falls when the supply drops, about 1 us at ss_cold.
+* The sink sets how fast X falls when the supply drops, about 1.5 us at ss_cold.
 * Only the tap side's excess can lift X, so X stays low wherever the tail lacks headroom. The copies are
 * repeated at the clamp's own size, because one 3.36 um device against the 0.42 um clamp mirrored 1.5, not 8.
 XMsp1 X O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.252 as=0.252 pd=2.04 ps=2.04

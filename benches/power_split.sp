@@ -25,12 +25,14 @@ Vpump vdd vdd_pump 0
 Vdet vdd vdd_det 0
 Vbias vdd vdd_bias 0
 Vhv vdd vdd_hv 0
+Vuvlo vdd vdd_uvlo 0
 Vpumpout vpp_pump vpp 0
 Vdetvpp vpp vpp_det 0
 Vhvvpp vpp vpp_hv 0
 
 * blocks wired as in the olaboost top level
-Xclk vdd_clkgen 0 clk en pen ph1 ph2 pens clkgen
+Xuvlo vdd_uvlo 0 vref en enpump lockout
+Xclk vdd_clkgen 0 clk enpump pen ph1 ph2 pens clkgen
 Xpump vdd_pump 0 ph1 ph2 vpp_pump pump
 Xdet vdd_det 0 vpp_det vref ibc pen vppdet
 Xbias vdd_bias 0 ibc ibf bias
@@ -46,6 +48,7 @@ CwIBF ibf 0 5f
 CwVPP vpp 0 20f
 CwCLK clk 0 10f
 CwEN en 0 5f
+CwENPUMP enpump 0 5f
 CwIN in 0 3f
 CwVREF vref 0 3f
 CwOUT out 0 5f
@@ -63,7 +66,7 @@ CwOUT out 0 5f
 
 .control
 set num_threads=1
-save v(vpp) v(pens) v(vdd) i(VDD) i(Vload) i(Vclkgen) i(Vpump) i(Vdet) i(Vbias) i(Vhv) i(Vpumpout) i(Vdetvpp) i(Vhvvpp)
+save v(vpp) v(pens) v(vdd) i(VDD) i(Vload) i(Vclkgen) i(Vpump) i(Vdet) i(Vbias) i(Vhv) i(Vuvlo) i(Vpumpout) i(Vdetvpp) i(Vhvvpp)
 * run to 60 us, and on to 120 us where fewer than three PENS falls have come by then
 * A sample whose rising trip sits below 5.0 V first droops to its falling trip, which takes up to 35 us
 * with no load, so its third burst can end after 60 us.
@@ -104,6 +107,7 @@ meas tran idd_pump avg i(Vpump) from=$&t_first to=$&t_last
 meas tran idd_det avg i(Vdet) from=$&t_first to=$&t_last
 meas tran idd_bias avg i(Vbias) from=$&t_first to=$&t_last
 meas tran idd_hv avg i(Vhv) from=$&t_first to=$&t_last
+meas tran idd_uvlo avg i(Vuvlo) from=$&t_first to=$&t_last
 
 * VPP currents and powers over the window
 let pw_pumpout = v(vpp) * i(Vpumpout)
@@ -124,7 +128,8 @@ let p_pump_uw = idd_pump * vddv * 1e6
 let p_det_uw = idd_det * vddv * 1e6
 let p_bias_uw = idd_bias * vddv * 1e6
 let p_hv_uw = idd_hv * vddv * 1e6
-let p_sum_uw = p_clkgen_uw + p_pump_uw + p_det_uw + p_bias_uw + p_hv_uw
+let p_lockout_uw = idd_uvlo * vddv * 1e6
+let p_sum_uw = p_clkgen_uw + p_pump_uw + p_det_uw + p_bias_uw + p_hv_uw + p_lockout_uw
 let p_pump_out_uw = pp_pumpout * 1e6
 let p_det_vpp_uw = pp_det * 1e6
 let p_hv_vpp_uw = pp_hv * 1e6
@@ -135,7 +140,7 @@ let i_hv_vpp_na = ipp_hv * 1e9
 let i_vpp_drain_na = (ipp_det + ipp_hv) * 1e9
 let pump_eff_pct = 100 * p_pump_out_uw / p_pump_uw
 let eff_pct = 100 * p_load_uw / p_total_uw
-print cycle_us p_total_uw p_sum_uw p_pump_uw p_clkgen_uw p_det_uw p_bias_uw p_hv_uw
+print cycle_us p_total_uw p_sum_uw p_pump_uw p_clkgen_uw p_det_uw p_bias_uw p_hv_uw p_lockout_uw
 print p_pump_out_uw p_det_vpp_uw p_hv_vpp_uw p_load_uw
 print i_det_vdd_ua i_det_vpp_na i_hv_vpp_na i_vpp_drain_na pump_eff_pct eff_pct
 .endc

@@ -127,3 +127,51 @@ hvcore benches, and those run on extracted netlists only when every cell in them
 The measured split at tt with 1 uA load (power split bench) is pump 10.4 uW, clkgen 1.0 uW, detector 1.0 uW
 (0.56 uA from VDD), bias 0.24 uW and hvcore 0.40 uW from VDD. From VPP the detector draws about 60 nA and hvcore
 about 95 nA.
+
+## Margins and the supply lockout
+
+The built circuit met every row, but some rows held only for the fixed draw of mismatch samples, a slow power-up
+overstressed the pump, and the latch was slow on one edge. This section gives the changes that followed.
+
+### Detector hysteresis from a resistor ratio
+
+The hysteresis was a fraction of the subthreshold tail steered into one side of the input pair, so it followed
+n kT/q and spread from 5.5 mV at ss_cold to 8.8 mV at ff_hot. The comparator now compares the tap with VREF while
+the pump runs and with a tap 0.75% below VREF while it is idle. That lower tap comes from a res_xhigh_po divider on
+VREF, and two PMOS switches driven by PEN and its complement select the reference input. The hysteresis is then a
+ratio of like resistors, about 7.5 mV at the tap at every corner. The selected switch carries no current, so its
+on-resistance does not move the rising trip. The divider draws about 60 nA from VREF, which is fed through 1 kohm
+in every bench. The input pair and mirror load are enlarged so that the offset's 3 sigma stays within 6 mV at the
+tap.
+
+### Supply lockout
+
+Below about 1.6 V the comparator stops deciding while the pump still runs, and below the supply range an
+unchecked pump takes VPP past 5.5 V. A lockout block (`lockout`) compares a res_xhigh_po divider of VDD with VREF.
+It releases the pump on a rising supply near 1.55 V and locks it again near 1.50 V, and while it is locked it
+holds clkgen's enable low, so both phases park. Its tail is biased from VREF, so the VREF side wins wherever the
+divider is low, and its output stage reads a half-decided state as locked. Below about 1.0 V the pump cannot
+reach 5.25 V even when running. The lockout draws about 60 nA from VDD and nothing from VREF but gate current.
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | |
+| VREF | input | 1.000 V reference |
+| EN | input | enable from the top level |
+| ENPUMP | output | enable to clkgen, low while EN is low or the supply is out of range |
+
+### Balanced latch
+
+Node A of the latch carried the driver's gate inverter and more wire than node B, and a rising input that came at
+the end of a refresh pulse found the pull-down still on. Node B now carries a matched dummy of the driver's input
+stage, drawn as the mirror image of the real one, and each pull-down pulse is ended by a NOR one gate ahead of its
+plate edge. Both edges are within 20% of each other.
+
+### Benches in regulation
+
+Benches in regulation (regulation, power split, test code, supply low) start with the reservoir at 5.0 V, the
+pump's stage inputs a quarter of the rise apart and each flying node on its stage input. A regulation run stops
+at 60 us once three PENS falls have come and runs on to 120 us otherwise, and it fails below three, so its
+window holds at least one whole regulation cycle after the second burst. The delay and
+energy of the level shifter come from a short deck, and the 100-edge sweep through the refresh pulse has a deck
+of its own.

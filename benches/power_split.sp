@@ -62,7 +62,6 @@ CwOUT out 0 5f
 .ic v(xpump.a2)={vdd + vstep} v(xpump.b2)={vdd + vstep}
 .ic v(xpump.a3)={vdd + 2 * vstep} v(xpump.b3)={vdd + 2 * vstep}
 .ic v(xpump.a4)={vdd + 3 * vstep} v(xpump.b4)={vdd + 3 * vstep}
-.option klu
 
 .control
 set num_threads=1

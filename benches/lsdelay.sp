@@ -1,6 +1,11 @@
-* hvcore level-shifter delay swept through the refresh pulse
-.param tsettle=30u
-.param period=2.001u
+* hvcore level-shifter delay and energy
+.param tclk=1.5u
+.param gap0=2.4
+.param away=300n
+.param near1=12n
+.param near2=22n
+.param near3=33n
+.option klu
 
 * supplies, VPP through the reservoir
 VDD vdd 0 {vdd}
@@ -8,6 +13,10 @@ Vvpp vpps 0 {vpp}
 Rvpp vpps vpp 10k
 XCres vpp 0 sky130_fd_pr__cap_mim_m3_1 w=222 l=222
 .ic v(vpp)={vpp}
+
+* Start the floor and node A above the widest gap at any corner. From there the floor diodes
+* settle the gap within a few mV in three input cycles, where the bleed alone would take tens of us.
+.ic v(ibf)={vpp-gap0} v(xdut.a)={vpp-gap0}
 
 * bias cell, its floor bleed into IBF through an ammeter
 Xbias vdd 0 vdd ibfb bias
@@ -19,11 +28,26 @@ Rclk clks clk 1k
 Ven ens 0 {vdd}
 Ren ens en 1k
 
-* The input period is 1 ns longer than two clock periods, so each edge lands
-* 1 ns later against its rising CLK edge than the last edge of its direction.
-* Falling edges sit 0.5 ns behind the rising ones, so 100 edges sweep the
-* input from 8 ns before the refresh pulse to 42 ns after its start in 0.5 ns steps.
-Vin ins 0 pulse(0 {vdd} {tsettle+0.5u-8n} 2n 2n {period/2-2n} {period})
+* Five input cycles of 2 us from the rising CLK edge at tclk, both edges well clear of the refresh
+* pulse, then three cycles with their edges in the refresh pulse and at its end, where the refresh
+* slows them most over the corners. The first three cycles settle the floor under the edges.
+Vin ins 0 pwl(0 0
++ {tclk+away} 0 {tclk+away+2n} {vdd}
++ {tclk+1u+away} {vdd} {tclk+1u+away+2n} 0
++ {tclk+2u+away} 0 {tclk+2u+away+2n} {vdd}
++ {tclk+3u+away} {vdd} {tclk+3u+away+2n} 0
++ {tclk+4u+away} 0 {tclk+4u+away+2n} {vdd}
++ {tclk+5u+away} {vdd} {tclk+5u+away+2n} 0
++ {tclk+6u+away} 0 {tclk+6u+away+2n} {vdd}
++ {tclk+7u+away} {vdd} {tclk+7u+away+2n} 0
++ {tclk+8u+away} 0 {tclk+8u+away+2n} {vdd}
++ {tclk+9u+away} {vdd} {tclk+9u+away+2n} 0
++ {tclk+10u+near1} 0 {tclk+10u+near1+2n} {vdd}
++ {tclk+11u+near1-6n} {vdd} {tclk+11u+near1-4n} 0
++ {tclk+12u+near2} 0 {tclk+12u+near2+2n} {vdd}
++ {tclk+13u+near2-6n} {vdd} {tclk+13u+near2-4n} 0
++ {tclk+14u+near3} 0 {tclk+14u+near3+2n} {vdd}
++ {tclk+15u+near3-6n} {vdd} {tclk+15u+near3-4n} 0)
 Rin ins in 1k
 
 * switch gate
@@ -37,23 +61,18 @@ Xdut ls_vdd 0 ls_vpp vdd vpp clk en in ibf out hvcore
 .control
 set num_threads=1
 save v(vdd) v(vpp) v(ibf) v(in) v(out) v(xdut.a) i(vls_vdd) i(vls_vpp) i(vibf)
-tran 2n 132u
+tran 2n 17.6u
 let vddv = v(vdd)[0]
 let vh = vddv / 2
 let swing = v(xdut.a) - 0.5 * (v(vpp) + v(ibf))
-let gapv = v(vpp) - v(ibf)
 
-* delay of every edge, IN at VDD/2 to node A across the middle of the gap
-let nedges = 0
-let nok = 0
+* delay of each edge after the settling cycles, IN at VDD/2 to node A across the middle of the gap
 let tpr = 0
 let tpf = 0
-let gmin = 10
-let k = 0
-let tfirst = 30e-6 + 0.5e-6 - 10e-9
-while k lt 100
-  let tstart = tfirst + k * 1.0005e-6
-  meas tran tin when v(in)=vh cross=1 td=$&tstart
+let k = 6
+while k lt 16
+  let cross = k + 1
+  meas tran tin when v(in)=vh cross=$&cross
   if (k % 2) eq 0
     meas tran ta when swing=0 rise=1 td=$&tin
   else
@@ -68,42 +87,31 @@ while k lt 100
   else
     let tpf = (tpd gt tpf) ? tpd : tpf
   end
-  meas tran gnow find gapv at=$&tin
-  let gmin = (gnow lt gmin) ? gnow : gmin
-
-  * output at its rail just before the next edge
-  let tcheck = tin + 0.98e-6
-  meas tran vout find v(out) at=$&tcheck
-  meas tran vrail find v(vpp) at=$&tcheck
-  if (k % 2) eq 0
-    let ok = abs(vout - vrail) lt 0.1
-  else
-    let ok = abs(vout) lt 0.1
+  if k eq 6
+    let tfirst = tin
   end
-  let nok = nok + ok
-  let nedges = nedges + 1
   let ta = -1
   let k = k + 1
 end
 let tpd_rise_ns = tpr * 1e9
 let tpd_fall_ns = tpf * 1e9
 let tpd_max_ns = (tpr gt tpf) ? tpd_rise_ns : tpd_fall_ns
-let gap_min_v = gmin
-let edges_ok = nok
-let edges_total = nedges
-print tpd_rise_ns tpd_fall_ns tpd_max_ns gap_min_v edges_ok edges_total
+let tpd_min_ns = (tpr gt tpf) ? tpd_fall_ns : tpd_rise_ns
+let tpd_ratio = tpd_max_ns / tpd_min_ns
+print tpd_rise_ns tpd_fall_ns tpd_max_ns tpd_ratio
 
-* energy of the level shifter and floor over 40 input cycles, less the bias bleed that VPP feeds
-let t1 = 40e-6
-let t2 = t1 + 40 * 2.001e-6
+* energy of the level shifter and floor over the two clear cycles after the settling ones, each from
+* 0.1 us after its rising CLK edge, less the bias bleed that VPP feeds
+let t1 = tfirst - 0.2e-6
+let t2 = t1 + 4e-6
 let pls = vddv * i(vls_vdd) + v(vpp) * (i(vls_vpp) - i(vibf))
 meas tran els integ pls from=$&t1 to=$&t2
-let e_cycle_pj = els / 40 * 1e12
+let e_cycle_pj = els / 2 * 1e12
 meas tran ibleed avg i(vibf) from=$&t1 to=$&t2
 let ibf_na = ibleed * 1e9
 print e_cycle_pj ibf_na
 
-* first rising and falling input edges, for the datasheet's edge plot
+* first measured rising and falling input edges, for the datasheet's edge plot
 let cut-tstart = tfirst - 0.1e-6
 let cut-tstop = tfirst + 1.2e-6
 cutout

@@ -1,5 +1,5 @@
 * Break-before-make output driver
-.subckt bbmdrv VDD VSS VPP VFLOOR A INT INTD OUT
+.subckt bbmdrv VDD VSS VPP VFLOOR A B INT INTD OUT
 
 * pull-up gate inverter between VPP and VFLOOR
 * NMOS in the latch p-well on VFLOOR
@@ -11,6 +11,12 @@ XMg2 G A VFLOOR VFLOOR sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252
 * pull-up
 * charges the 200 fF switch gate in about 100 ns
 XMup OUT G VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* matched load on the other latch node
+* the same inverter and pull-up gate on B, so both latch nodes carry the same load
+XMgd1 GD B VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMgd2 GD B VFLOOR VFLOOR sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMupd VPP GD VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * extend the edge delay for break-before-make
 * four slower stages put the pull-down 40 ns or more behind the input edge

@@ -1,5 +1,5 @@
 * Capacitively coupled level shifter
-.subckt lshift VDD VSS VPP VFLOOR CLK EN IN A INT INTD
+.subckt lshift VDD VSS VPP VFLOOR CLK EN IN A B INT INTD
 
 * gate the input with EN
 * minimum NAND, the input pins see only this gate
@@ -72,7 +72,7 @@ XMrf3 RN CLKB RF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.50
 XMrf4 RF1 CLKDN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 
 * steer the pulse to node A, GA = INTX and (refresh or INTD)
-* minimum NANDs and inverter
+* minimum NAND and NOR
 XMsa1 YA RN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMsa2 YA INTDN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMsa3 YA RN SA1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
@@ -81,11 +81,16 @@ XMsa5 GAN INTX VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3
 XMsa6 GAN YA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMsa7 GAN INTX SA2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMsa8 SA2 YA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
-XMsa9 GA GAN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* The last gate is a NOR with INT, so a rising input ends the pulse on A one gate ahead of the
+* plate edge. Ended from INTX, a refresh pulse still ran while PA rose and shunted the kick.
+XMsa11 SA3 INT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsa9 GA GAN SA3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMsa10 GA GAN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* wide, so GA is down before PA rises even at the low-capacitance crossing
+XMsa12 GA INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * steer the pulse to node B, GB = INT and (refresh or not INTD)
-* minimum NANDs and inverter
+* minimum NAND and NOR
 XMsb1 YB RN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMsb2 YB INTD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMsb3 YB RN SB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
@@ -94,8 +99,11 @@ XMsb5 GBN INT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.
 XMsb6 GBN YB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMsb7 GBN INT SB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMsb8 SB2 YB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
-XMsb9 GB GBN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* NOR with INTN, which leads PB by two gates
+XMsb11 SB3 INTN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XMsb9 GB GBN SB3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XMsb10 GB GBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMsb12 GB INTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * pulsed pull-downs with degenerated sources
 * The 50 kohm source resistor limits the current to about (VDD - Vgs)/R, roughly 10 to 25 uA.

@@ -12,7 +12,8 @@ SUPPLIES = "VDD VDDDRV VPP VPPDRV IBF VSS".split()
 
 # Lowest tracks first: the latch halves, then the plate and input nets
 ORDER = ["A@L", "B@R", "B@L", "A@R", "SA", "SB", "PA", "PB", "GA", "GB", "INTX", "INT"]
-MIRRORED = [("Rpd1", "Rpd2"), ("Mpd1", "Mpd2"), ("Ca", "Cb"), ("Mla1", "Mla2"), ("Mla3", "Mla4")]
+MIRRORED = [("Rpd1", "Rpd2"), ("Mpd1", "Mpd2"), ("Ca", "Cb"), ("Mla1", "Mla2"), ("Mla3", "Mla4"),
+            ("Mg2", "Mgd2"), ("Mg1", "Mgd1"), ("Mup", "Mupd")]
 
 # MOS: cell, source, gate, drain, body. Resistor: cell, end, end, body.
 # Capacitor: unit cell, top plate, bottom plate, units across, units up.
@@ -86,12 +87,16 @@ INPUT = [
 ]
 
 # Plate drivers and pull-down gate drivers either side of the input inverters, so that INTX and INT
-# stay short and GA and GB fall within a few ns of the plate edge
+# stay short and GA and GB fall within a few ns of the plate edge. The INTN half of the GB NOR sits
+# beside the INT inverter: placed with the rest of the NOR, it drew INTN's riser to the right and its
+# track across the input band, which slowed every edge by 1 to 2 ns at ss_cold.
 DRIVERS = [
     ("Mdi2", "nmos_w0p42_l2", "VSS", "INT", "DI1", "VSS"),
     ("Mdi1", "pmos_w0p42_l1", "VDD", "INT", "DI1", "VDD"),
+    ("Msa12", "nmos_w1_l0p5", "VSS", "INT", "GA", "VSS"),
     ("Msa10", "nmos_w0p42_l0p5", "VSS", "GAN", "GA", "VSS"),
-    ("Msa9", "pmos_w1_l0p5", "VDD", "GAN", "GA", "VDD"),
+    ("Msa11", "pmos_w1_l0p5", "VDD", "INT", "SA3", "VDD"),
+    ("Msa9", "pmos_w1_l0p5", "SA3", "GAN", "GA", "VDD"),
     ("Msa8", "nmos_w0p84_l0p5", "VSS", "YA", "SA2", "VSS"),
     ("Msa6", "pmos_w1_l0p5", "VDD", "YA", "GAN", "VDD"),
     ("Msa7", "nmos_w0p84_l0p5", "SA2", "INTX", "GAN", "VSS"),
@@ -102,13 +107,15 @@ DRIVERS = [
     ("Min3", "pmos_w2_l0p5", "VDD", "INT", "INTX", "VDD"),
     ("~Min1", "pmos_w2_l0p5", "VDD", "INTN", "INT", "VDD"),
     ("~Min2", "nmos_w1_l0p5", "VSS", "INTN", "INT", "VSS"),
+    ("~Msb12", "nmos_w1_l0p5", "VSS", "INTN", "GB", "VSS"),
+    ("~Msb11", "pmos_w1_l0p5", "VDD", "INTN", "SB3", "VDD"),
     ("~Mpb1", "pmos_w4_l0p5", "VDD", "INT", "PB", "VDD"),
     ("~Mpb2", "nmos_w2_l0p5", "VSS", "INT", "PB", "VSS"),
     ("~Msb5", "pmos_w1_l0p5", "VDD", "INT", "GBN", "VDD"),
     ("~Msb7", "nmos_w0p84_l0p5", "SB2", "INT", "GBN", "VSS"),
     ("~Msb6", "pmos_w1_l0p5", "VDD", "YB", "GBN", "VDD"),
     ("~Msb8", "nmos_w0p84_l0p5", "VSS", "YB", "SB2", "VSS"),
-    ("~Msb9", "pmos_w1_l0p5", "VDD", "GBN", "GB", "VDD"),
+    ("~Msb9", "pmos_w1_l0p5", "SB3", "GBN", "GB", "VDD"),
     ("~Msb10", "nmos_w0p42_l0p5", "VSS", "GBN", "GB", "VSS"),
     ("Mnd1", "pmos_w2_l0p5", "VDDDRV", "INT", "ND1", "VDDDRV"),
     ("Mnd3", "nmos_w0p84_l0p5", "VSS", "INT", "ND", "VSS"),
@@ -116,7 +123,7 @@ DRIVERS = [
 
 # Latch, pull-downs, resistors and coupling capacitors, mirrored about the middle of the VFLOOR well.
 # The output pull-up and its gate inverter sit on the left, on node A, with the inverter's NMOS in a
-# VFLOOR well of its own.
+# VFLOOR well of its own. Their mirror image on the right loads node B alike.
 CORE = [
     ("Mup", "pmos_w1_l0p5", "VPPDRV", "G", "OUT", "VPPDRV"),
     ("Mg1", "pmos_w0p42_l0p5", "VPPDRV", "A", "G", "VPPDRV"),
@@ -131,6 +138,9 @@ CORE = [
     ("~Cb", COUPLING, "B", "PB", 1, 1),
     ("~Mpd2", "nmos_w1_l0p5", "SB", "GB", "B", "VSS"),
     ("~Rpd2", "res_l9", "VSS", "SB", "VSS"),
+    Well([("~Mgd2", "nmos_w0p42_l2", "IBF", "B", "GD", "IBF")], "VPPDRV"),
+    ("~Mgd1", "pmos_w0p42_l0p5", "VPPDRV", "B", "GD", "VPPDRV"),
+    ("~Mupd", "pmos_w1_l0p5", "VPPDRV", "GD", "VPPDRV", "VPPDRV"),
 ]
 
 bands = [
@@ -167,16 +177,14 @@ for left, right in MIRRORED:
     worst = max(worst, abs(a.left + b.right - 2 * axis), abs(a.bottom - b.bottom), abs(a.top - b.top))
 for left, right in (("Ca", "Cb"), ("Mpd1", "Mpd2")):
     worst = max(worst, abs(find(left).drop_point.x + find(right).drop_point.x - 2 * axis))
-for left, right in (("A@L", "B@R"), ("B@L", "A@R"), ("SA", "SB")):
+for left, right in (("A@L", "B@R"), ("B@L", "A@R"), ("SA", "SB"), ("G", "GD")):
     (y_a, lo_a, hi_a), (y_b, lo_b, hi_b) = core.track[left], core.track[right]
-    worst = max(worst, abs(y_a - y_b), abs(hi_a + lo_b - 2 * axis))
-    if left != "A@L":
-        worst = max(worst, abs(lo_a + hi_b - 2 * axis))
+    worst = max(worst, abs(y_a - y_b), abs(hi_a + lo_b - 2 * axis), abs(lo_a + hi_b - 2 * axis))
 
-# Node A alone goes on past the pull-down to the output stage's gates
+# Node A's run to the output stage against node B's run to its matched load
 extension = (2 * axis - core.track["B@R"][2]) - core.track["A@L"][1]
-print(f"hvcore: mirror error of the latch, pull-downs and capacitors {worst:.3f} um, "
-      f"node A runs {extension:.1f} um further to the output stage")
+print(f"hvcore: mirror error of the latch, pull-downs, capacitors and output loads {worst:.3f} um, "
+      f"node A runs {extension:.1f} um further than node B")
 if worst > 0.01:
     raise SystemExit("hvcore: the latch half-cells are not mirror images")
 

@@ -100,6 +100,15 @@ let tpd_min_ns = (tpr gt tpf) ? tpd_fall_ns : tpd_rise_ns
 let tpd_ratio = tpd_max_ns / tpd_min_ns
 print tpd_rise_ns tpd_fall_ns tpd_max_ns tpd_ratio
 
+* node A's kick past the rails of the latch, over the measured edges
+let over = v(xdut.a) - v(vpp)
+let under = v(ibf) - v(xdut.a)
+meas tran over_max max over from=$&tfirst to=17.6u
+meas tran under_max max under from=$&tfirst to=17.6u
+let a_over_vpp_mv = over_max * 1e3
+let a_under_floor_mv = under_max * 1e3
+print a_over_vpp_mv a_under_floor_mv
+
 * energy of the level shifter and floor over the two clear cycles after the settling ones, each from
 * 0.1 us after its rising CLK edge, less the bias bleed that VPP feeds
 let t1 = tfirst - 0.2e-6

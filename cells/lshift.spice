@@ -23,10 +23,10 @@ XMpb1 PB INT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2
 XMpb2 PB INT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * coupling capacitors, top plate on the latch node
-* 6 x 6 um for a coupling ratio of 0.77 to 0.81 against the extracted node load of about 21 fF;
-* 3.6 x 3.6 um gave 0.5 to 0.65 on the drawn node and no flip from the kick at ss_cold.
-XCa A PA sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XCb B PB sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 7 x 7 um against the extracted node load of about 21 fF. With 6 x 6 um and low MIM capacitance, a
+* rising edge at the end of a refresh left node A about 50 mV short of mid-gap and took 18 to 19 ns.
+XCa A PA sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCb B PB sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * latch between VPP and VFLOOR
 * long PMOS sources under half the pull-down current at ss_cold

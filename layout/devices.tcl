@@ -52,6 +52,7 @@ foreach {name side} {
     mim_5      5
     mim_5p5    5.5
     mim_6      6
+    mim_7      7
     mim_8      8
     mim_16p665 16.665
 } {

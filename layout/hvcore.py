@@ -5,7 +5,7 @@ import flow
 from flow import Band, Well
 
 OUTPUT = os.environ.get("LAYOUT_GDS", "build/gds/hvcore.gds")
-COUPLING = "mim_6"
+COUPLING = "mim_7"
 
 PORTS = "VDD VSS VPP VDDDRV VPPDRV CLK EN IN IBF OUT".split()
 SUPPLIES = "VDD VDDDRV VPP VPPDRV IBF VSS".split()
@@ -90,6 +90,7 @@ INPUT = [
 # stay short and GA and GB fall within a few ns of the plate edge. The INTN half of the GB NOR sits
 # beside the INT inverter: placed with the rest of the NOR, it drew INTN's riser to the right and its
 # track across the input band, which slowed every edge by 1 to 2 ns at ss_cold.
+# The GAN NAND's two NMOS sit side by side, which leaves a gap for GA's drop from Mpd1.
 DRIVERS = [
     ("Mdi2", "nmos_w0p42_l2", "VSS", "INT", "DI1", "VSS"),
     ("Mdi1", "pmos_w0p42_l1", "VDD", "INT", "DI1", "VDD"),
@@ -98,8 +99,8 @@ DRIVERS = [
     ("Msa11", "pmos_w1_l0p5", "VDD", "INT", "SA3", "VDD"),
     ("Msa9", "pmos_w1_l0p5", "SA3", "GAN", "GA", "VDD"),
     ("Msa8", "nmos_w0p84_l0p5", "VSS", "YA", "SA2", "VSS"),
-    ("Msa6", "pmos_w1_l0p5", "VDD", "YA", "GAN", "VDD"),
     ("Msa7", "nmos_w0p84_l0p5", "SA2", "INTX", "GAN", "VSS"),
+    ("Msa6", "pmos_w1_l0p5", "VDD", "YA", "GAN", "VDD"),
     ("Msa5", "pmos_w1_l0p5", "VDD", "INTX", "GAN", "VDD"),
     ("Mpa2", "nmos_w2_l0p5", "VSS", "INTX", "PA", "VSS"),
     ("Mpa1", "pmos_w4_l0p5", "VDD", "INTX", "PA", "VDD"),

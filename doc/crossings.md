@@ -12,8 +12,7 @@ bias are simulated from their extracted layouts there, the other blocks from the
 | ss_cold_lowrc | ss | 1.62 V | -20 C | low |
 | ff_hot_highrc | ff | 1.98 V | 85 C | high |
 
-Every row was met at every crossing that was run, except the level shifter's own 10 ns row for one edge at
-ss_cold_lowrc, described below. The detector bench was rerun alone, without mismatch samples, after its
+Every row was met at every crossing. The detector bench was rerun alone, without mismatch samples, after its
 hysteresis device was resized to 1.68 um and its second-stage PMOS to 0.84 um (`signoff sim crossings/crossings.toml detector_block --corner C
 --samples 0` at each crossing), and its rows below come from those runs.
 
@@ -29,21 +28,28 @@ hysteresis device was resized to 1.68 um and its second-stage PMOS to 0.84 um (`
 | Bias start-up, 1 us ramp | at most 10 us | 3.55 | 1.12 | 2.36 | 1.79 | bias |
 | Floor gap recovery after a flip | at most 1 us | 0 | 0 | 0 | 0 | floor_block |
 | Charge from VPP per refresh | at most 0.3 pC | 0.240 | 0.209 | 0.247 | 0.187 | floor_block |
-| Level-shifter delay, rising input, worse VPP | at most 20 ns (own: 10 ns) | 8.48 | not rerun | not rerun | not rerun | lsdelay |
-| Level-shifter delay, falling input, worse VPP | at most 20 ns (own: 10 ns) | 8.50 | not rerun | not rerun | not rerun | lsdelay |
-| Slower edge over faster edge, worse VPP | at most 1.2 | 1.002 | not rerun | not rerun | not rerun | lsdelay |
-| Input edges through the refresh pulse, VPP 4.75 V | at least 100 of 100 | not rerun | not rerun | 100 | not rerun | refresh_sweep |
-| Worst delay over the refresh sweep, VPP 4.75 V | at most 20 ns | not rerun | not rerun | 19.0 | not rerun | refresh_sweep |
+| Level-shifter delay, rising input, worse VPP | at most 20 ns (own: 10 ns) | 8.16 | 5.24 | 8.28 | 3.52 | lsdelay |
+| Level-shifter delay, falling input, worse VPP | at most 20 ns (own: 10 ns) | 8.15 | 5.06 | 8.20 | 3.44 | lsdelay |
+| Slower edge over faster edge, worse VPP | at most 1.2 | 1.005 | 1.036 | 1.010 | 1.025 | lsdelay |
+| Level-shifter delay, rising input, 20 mismatch samples, VPP 4.75 V | at most 20 ns (own: 10 ns) | not run | not run | 8.59 | not run | lsdelay |
+| Level-shifter delay, falling input, 20 mismatch samples, VPP 4.75 V | at most 20 ns (own: 10 ns) | not run | not run | 8.71 | not run | lsdelay |
+| Input edges through the refresh pulse, worse VPP | at least 100 of 100 | 100 | 100 | 100 | 100 | refresh_sweep |
+| Worst delay over the refresh sweep, worse VPP | at most 20 ns (own: 10 ns) | 8.27 | 5.29 | 8.35 | 3.58 | refresh_sweep |
 
 Two figures are close to their limits. The pump's charge per clock falls to 3.72 pC with slow transistors and low R
 and C. With the 1 ms supply ramp the bias is up before the supply reaches its range, so its start-up reads 0.
 
-The level-shifter rows come from the balanced latch (matched load on node B, pulse gates that end the refresh
-ahead of the plate edge). Its ss_cold figures are from `signoff run signoff/hvcore.toml -j 2`, whose ss_cold corner
-is this crossing. lsdelay was not yet rerun at the other crossings, nor over mismatch at ss_cold_lowrc. The refresh
-sweep was run at ss_cold_lowrc, VPP 4.75 V only (`signoff sim crossings/crossings.toml refresh_sweep --corner
-ss_cold_lowrc --at vpp=4.75`). There, a rising edge that arrives 31 to 36 ns after the rising CLK edge, as the refresh pulse on node A ends,
-takes 18.0 to 19.0 ns, against 7.9 to 8.8 ns for every other edge of the sweep. The refresh has pulled node A about
-50 mV below VFLOOR and widened the gap by about 40 mV, and with the low MIM capacitance the kick leaves node A
-about 50 mV short of the middle of the gap, so the latch flips on the slow latch PMOS. That edge meets the 20 ns
-row but not the 10 ns own row. lsdelay places its third rising edge at 33 ns for this reason.
+The level-shifter rows come from the core with 7 x 7 um coupling capacitors. They were made with `signoff sim
+crossings/crossings.toml lsdelay --corner C` and `signoff sim crossings/crossings.toml refresh_sweep --corner C` at
+each crossing (at ss_cold_lowrc the sweep ran once for each VPP, with `--at vpp=4.75` and `--at vpp=5.25`). The
+mismatch rows come from `signoff sim crossings/crossings.toml lsdelay --corner ss_cold_lowrc --samples 20 --at
+vpp=4.75`, in which the larger of the two edges is at most 1.079 times the smaller. The floor rows were made on the
+earlier core with 6 x 6 um capacitors and were not rerun at the crossings. At the sign-off corners the refresh now
+draws 0.196, 0.234 and 0.188 pC (floor_block at tt, ss_cold and ff_hot).
+
+With 6 x 6 um capacitors, a rising edge that arrived 31 to 36 ns after the rising CLK edge at ss_cold_lowrc, as the
+refresh pulse on node A ended, took 18.0 to 19.0 ns. The refresh had pulled node A about 50 mV below VFLOOR, and
+with the low MIM capacitance the kick left node A about 50 mV short of the middle of the gap, so the latch flipped
+on its slow PMOS. With 7 x 7 um capacitors every edge of that sweep takes 7.8 to 8.35 ns, and node A's overshoot
+above VPP after a kick is unchanged (64.7 mV at ff_hot_highrc against 68.3 mV with the smaller capacitors, lsdelay
+at VPP 4.75 V). lsdelay still places its third rising edge 33 ns after CLK, at the end of the refresh pulse.

@@ -27,7 +27,7 @@ hysteresis device was resized to 1.68 um and its second-stage PMOS to 0.84 um (`
 | Divider current at 5 V | 3 to 500 nA | 4.16 | 384 | 4.15 | 384 | detector_block |
 | Bias start-up, 1 us ramp | at most 10 us | 3.55 | 1.12 | 2.36 | 1.79 | bias |
 | Floor gap recovery after a flip | at most 1 us | 0 | 0 | 0 | 0 | floor_block |
-| Charge from VPP per refresh | at most 0.3 pC | 0.240 | 0.209 | 0.247 | 0.187 | floor_block |
+| Charge from VPP per refresh | at most 0.3 pC | 0.234 | 0.205 | 0.240 | 0.182 | floor_block |
 | Level-shifter delay, rising input, worse VPP | at most 20 ns (own: 10 ns) | 8.16 | 5.24 | 8.28 | 3.52 | lsdelay |
 | Level-shifter delay, falling input, worse VPP | at most 20 ns (own: 10 ns) | 8.15 | 5.06 | 8.20 | 3.44 | lsdelay |
 | Slower edge over faster edge, worse VPP | at most 1.2 | 1.005 | 1.036 | 1.010 | 1.025 | lsdelay |
@@ -43,8 +43,8 @@ The level-shifter rows come from the core with 7 x 7 um coupling capacitors. The
 crossings/crossings.toml lsdelay --corner C` and `signoff sim crossings/crossings.toml refresh_sweep --corner C` at
 each crossing (at ss_cold_lowrc the sweep ran once for each VPP, with `--at vpp=4.75` and `--at vpp=5.25`). The
 mismatch rows come from `signoff sim crossings/crossings.toml lsdelay --corner ss_cold_lowrc --samples 20 --at
-vpp=4.75`, in which the larger of the two edges is at most 1.079 times the smaller. The floor rows were made on the
-earlier core with 6 x 6 um capacitors and were not rerun at the crossings. At the sign-off corners the refresh now
+vpp=4.75`, in which the larger of the two edges is at most 1.079 times the smaller. The floor rows were rerun on
+the same core (`signoff sim crossings/crossings.toml floor_block --corner C`). At the sign-off corners the refresh
 draws 0.196, 0.234 and 0.188 pC (floor_block at tt, ss_cold and ff_hot).
 
 With 6 x 6 um capacitors, a rising edge that arrived 31 to 36 ns after the rising CLK edge at ss_cold_lowrc, as the

@@ -151,7 +151,9 @@ unchecked pump takes VPP past 5.5 V. A lockout block (`lockout`) compares a res_
 It releases the pump on a rising supply near 1.55 V and locks it again near 1.50 V, and while it is locked it
 holds clkgen's enable low, so both phases park. Its tail is biased from VREF, so the VREF side wins wherever the
 divider is low, and its output stage reads a half-decided state as locked. Below about 1.0 V the pump cannot
-reach 5.25 V even when running. The lockout draws about 60 nA from VDD and nothing from VREF but gate current.
+reach 5.25 V even when running. The lockout draws 0.135 uA from VDD at tt (0.076 uA at ss_cold, 0.22 uA at
+ff_hot, lockout_block bench) and nothing from VREF but gate current. The lockout must engage above the lowest
+supply at which the detector still decides, so the detector's first stage is given headroom down to 1.40 V.
 
 | port | direction | function |
 |---|---|---|

@@ -1,5 +1,6 @@
 * hvcore input edges swept through the refresh pulse
-.param tsettle=30u
+.param tsettle=8u
+.param gap0=2.4
 .param period=2.001u
 .option klu
 
@@ -9,6 +10,10 @@ Vvpp vpps 0 {vpp}
 Rvpp vpps vpp 10k
 XCres vpp 0 sky130_fd_pr__cap_mim_m3_1 w=222 l=222
 .ic v(vpp)={vpp}
+
+* Start the floor and node A above the widest gap at any corner, as in lsdelay, so the floor settles
+* in a few microseconds where the bleed alone would take tens.
+.ic v(ibf)={vpp-gap0} v(xdut.a)={vpp-gap0}
 
 * bias cell, its floor bleed into IBF
 Xbias vdd 0 vdd ibf bias
@@ -34,7 +39,7 @@ Xdut vdd 0 vpp vdd vpp clk en in ibf out hvcore
 .control
 set num_threads=1
 save v(vdd) v(vpp) v(ibf) v(in) v(out) v(xdut.a)
-tran 2n 132u
+tran 2n 110u
 let vddv = v(vdd)[0]
 let vh = vddv / 2
 let swing = v(xdut.a) - 0.5 * (v(vpp) + v(ibf))
@@ -46,7 +51,7 @@ let nok = 0
 let tworst = 0
 let gmin = 10
 let k = 0
-let tfirst = 30e-6 + 0.5e-6 - 10e-9
+let tfirst = 8e-6 + 0.5e-6 - 10e-9
 while k lt 100
   let tstart = tfirst + k * 1.0005e-6
   meas tran tin when v(in)=vh cross=1 td=$&tstart

@@ -150,6 +150,28 @@ its plate rose. The gate drivers now sit beside the plate drivers, and the worst
 **Off-grid shapes.** KLayout's deck flagged off-grid vertices on licon, met1, via and met2, because computed
 centres fell off the 5 nm grid. Every shape and placement is now snapped to 5 nm.
 
+**Refresh pulse against a rising kick.** With node B unloaded, the rising edge at the end of a refresh pulse took
+18.9 to 19.0 ns at ss, -20 C, 1.62 V with low R and C (crossings, lsdelay), against 7.3 ns falling. The cause was the
+pulse, not the extra load on node A. GA was ended through the steering gates two stages after the input, so it fell
+about 1.5 ns after its plate rose and shorted out the kick, and node A stopped at 0.94 V against a mid-gap of
+1.12 V. A matched dummy on node B alone made it worse (19.6 ns). The last steering gate is now a NOR with INT or
+INTN, with 1 um NMOS, so each pulse ends one gate ahead of its plate edge.
+
+**Routing of the new steering inputs.** Placed beside the rest of the GB NOR, the INTN devices moved INTN's
+vertical wire to the right edge of the cell, across the input band, which raised its capacitance from 25.6 to
+40.1 fF and slowed every edge by 1 to 2 ns at ss_cold. They now sit beside the INT inverter.
+
+**Kick short after a refresh at low MIM capacitance.** Even with the pulse ended early, a rising edge 31 to 36 ns
+after CLK took 18 to 19 ns at ss, -20 C, 1.62 V with low R and C (refresh_sweep at that crossing), because the
+refresh had left node A about 50 mV below VFLOOR and the 6 x 6 um kick fell about 50 mV short of mid-gap. The
+coupling capacitors are now 7 x 7 um, and the worst edge of the sweep there takes 8.35 ns. Node A's overshoot above
+VPP barely moved (69.8 against 70.6 mV at ff_hot), and the energy rose by about 0.05 pJ.
+
+**Short settle of the delay deck.** From its operating point the floor took about 10 us to settle, and the energy
+read 28% low over the first two cycles. The lsdelay and refresh-sweep decks start the floor and node A 2.4 V below
+VPP, above the widest gap at any corner, and the floor diodes settle the gap within about 1 mV in three input
+cycles.
+
 ## Benches
 
 **Comparisons in control lines.** In ngspice `.control` lines, `<` and `>` are file redirections, so a `let` that
@@ -170,6 +192,41 @@ pulse-steering NAND in the level shifter (between XMsb7 and XMsb8). Both NMOS ar
 and the node has only its junctions and 1 fF. With trapezoidal integration the node rang from one time step to the
 next and walked away, which no silicon node between two off NMOS can do. The whole-circuit configuration now
 integrates with gear, and the same run reads 5.13 V (stress bench, tt).
+
+**KLU on the power split.** With `.option klu` the power split bench, which wires the blocks at its top level with
+an ammeter on each, took about 0.1 s a time point and a hundred times as many points once the lockout was in place,
+and ran past 20 minutes at tt. With the default solver the same microsecond took 8 s. The power split runs without
+KLU; the regulation bench, which instantiates the top level, ran 20% faster with it (119 against 96 s at tt, 1 uA).
+
+**Regulation window with a settled start.** Started settled at 5.0 V, a mismatch sample whose rising trip sits
+below 5.0 V first droops to its falling trip, which took up to 35 us with no load (regulation bench, 20 samples at
+tt), so a fixed 80 us run could end with only three PENS falls. The run stops at 60 us once three falls have come
+and goes on to 120 us otherwise.
+
+## Supply lockout
+
+**Model bins.** nfet_g5v0d10v5 at l = 40 um gave "could not find a valid modelname". The kit's models bin lengths up
+to 20 um, so the long devices are 20 um.
+
+**Mismatch of the first comparator.** A symmetric OTA with 8 and 4 um2 HV devices spread the thresholds by 31 mV
+(one sigma, ss_cold, lockout_block). A five-transistor first stage at 16 um2 with a current-mode second stage gives
+about 8 mV.
+
+**Slow voltage-mode stage.** O1 rested at VDD while locked, and the trip came about 10 us late on a 1 mV/us ramp. A
+clamp diode on O1 carries the tap side's excess current.
+
+**Clamp on the wrong side.** With the clamp on the VREF side, the tail ran out of headroom below about 1.15 V at tt
+and lost to the sink, so the lockout released at 0.89 V. With the clamp on the tap side only the tap's excess
+current can release the pump.
+
+**Mirror gain.** One 3.36 um device against a 0.42 um clamp mirrored a gain of 1.5, not 8, which moved the release
+to 1.69 V. The mirror is eight copies at the clamp's own size.
+
+**Slow engage at ss_cold.** With the supply dropped to 1.45 V, VPP reached 5.224 V because the lockout took 6.9 us
+to engage (supply_low, ss_cold). A MIM on X, a weak sink of two stacked devices and a lock inverter that switched only
+at X = 0.4 V were the cause. Without the MIM, with single tail and sink devices and a skewed inverter, the engage
+takes 4.3 us and VPP peaks at 5.122 V. MIMs from VDD and VSS to the tap made no difference, because the divider's own
+poly capacitance (about 60 fF at the tap) dominates.
 
 ## Test-mode controller flow
 

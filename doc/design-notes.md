@@ -137,7 +137,7 @@ turned off only 0.4 ns before the pull-up turned on, so the NMOS of the pull-up 
 devices, loaded each latch node with about 21 fF, where the schematic had estimated 1 to 4 fF. The coupling ratio
 fell to 0.5 to 0.65, the kick no longer flipped the latch at ss_cold, and the refresh finished the flip: 40.6 ns
 (lsdelay, ss_cold, VPP 5.25 V, extracted). The core is now drawn in bands around the latch, and the coupling
-capacitors are 6 x 6 um, which gives a ratio of 0.72 to 0.82 on the extracted netlist.
+capacitors were made 6 x 6 um, which gave a ratio of 0.72 to 0.82 on the extracted netlist.
 
 **Refresh too weak for the larger capacitors.** With 6 x 6 um capacitors a refresh must discharge about 100 fF,
 and the 100 kohm source resistor left a wrong latch standing (the first edge read 2004.9 ns at tt). The resistor is

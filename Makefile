@@ -10,7 +10,7 @@ MODEL := rtl/model/model_params.sv $(sort $(wildcard rtl/model/*_model.sv))
 COSIM := $(BUILD)/rtl/tmctl_cosim.vvp
 GDS := $(BUILD)/gds/hvcore.gds $(BUILD)/gds/bias.gds
 
-.PHONY: all rtl tmbench tmreset system plots plot-startup plot-ripple plot-edges datasheet layout layout-png test unit crossings flow testcode-sweep clean
+.PHONY: all rtl tmbench tmreset system plots plot-startup plot-ripple plot-edges datasheet layout layout-png test unit crossings seeds flow testcode-sweep clean
 
 all: system
 
@@ -111,6 +111,19 @@ test: rtl layout unit
 # Block benches at the crossings of the ranges, outside CI; results in build/signoff/crossings
 crossings:
 	signoff run crossings/crossings.toml
+
+# Mismatch rows with two more draws of samples, outside CI; tables in doc/mismatch_seeds.md
+# Every seed is recorded, also when a row misses, so the status of each run is kept beside its table.
+SEEDS := 2 3
+SEED_BENCHES := regulation lsdelay refresh_sweep detector_block lockout_block
+
+seeds: rtl layout
+	mkdir -p $(BUILD)/seeds
+	for seed in $(SEEDS); do \
+	  signoff sim signoff/olaboost.toml $(SEED_BENCHES) --seed $$seed --out $(BUILD)/seeds/seed$$seed; \
+	  echo $$? > $(BUILD)/seeds/seed$$seed.status; \
+	done
+	sh tools/seeds_doc.sh $(BUILD)/seeds "$(SEEDS)" "$(SEED_BENCHES)" > doc/mismatch_seeds.md
 
 # Test counter through the stock OpenROAD flow, timed at the slow and fast corners, in build/flow
 flow:

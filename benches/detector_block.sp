@@ -24,7 +24,7 @@ Xbias vddbias 0 ibc floor bias
 
 .control
 set num_threads=1
-save vpp pen vref xdut.tap vdd vdet#branch @m.xdut.xmd1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save vpp pen vref xdut.tap vdd vdet#branch vref#branch @m.xdut.xmd1.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 20n 830u 0 100n
 
 * trip points on the slow ramp
@@ -37,17 +37,20 @@ meas tran vref_dc find v(vref) at=30u
 let hyst_mv = (tap_rise - tap_fall) * 1000
 let offset_mv = (tap_rise - vref_dc) * 1000
 
-* divider current at VPP = 5 V on the way up, detector supply while pumping and while idle
+* divider current at VPP = 5 V on the way up, reference current, detector supply while pumping and while idle
 meas tran idiv find @m.xdut.xmd1.msky130_fd_pr__pfet_g5v0d10v5[id] when v(vpp)=5.0 rise=1
+meas tran iref avg vref#branch from=20u to=30u
 meas tran idd_pump avg vdet#branch from=100u to=120u
 meas tran idd_idle avg vdet#branch from=450u to=470u
 let idiv_na = abs(idiv) * 1e9
+let iref_na = -iref * 1e9
 let idd_pump_ua = idd_pump * 1e6
 let idd_idle_ua = idd_idle * 1e6
 
 echo "hyst_mv = $&hyst_mv"
 echo "offset_mv = $&offset_mv"
 echo "idiv_na = $&idiv_na"
+echo "iref_na = $&iref_na"
 echo "idd_pump_ua = $&idd_pump_ua"
 echo "idd_idle_ua = $&idd_idle_ua"
 

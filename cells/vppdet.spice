@@ -28,31 +28,44 @@ XMbi IBC IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 
 XMbn NB IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* tail, 9 references for about 0.35 uA, set by the 200 ns decision at ss_cold
-XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=18 l=4 ad=10.8 as=10.8 pd=38.4 ps=38.4
+* tail, 10 references for about 0.39 uA, set by the 200 ns decision at ss_cold
+XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
 
-* input pair, large for a 3-sigma offset of about 6 mV at the tap
+* input pair, 16 um2 each; a larger gate slows the decision, because it loads the tap
 XMia CA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMib CB VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMib CB REFI TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascodes hold the pair drains a threshold below VDD, small to keep O1 light
 XMca DA VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 
-* first-stage mirror load, 6 um2 each for matching
-XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first-stage mirror load, 9.4 um2 each
+* Its mismatch sets most of the offset, but its gate area also sets the mirror pole, which dominates the
+* decision at ss_cold. Keep it from growing further without more tail current.
+XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=3.75 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=3.75 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * O1 clamp, a diode to VDD that carries the excess of the VREF side
 * It holds O1 within about a threshold of VDD, so XMlb never sees the whole supply, and O1 has little
-* way to go before XMsp lets X2 fall. XMsp mirrors the clamp with a gain of 8, so the trip sits within
-* 1 mV of balance.
+* way to go before XMsp lets X2 fall. XMsp mirrors the clamp with a gain of 8 by size, and more
+* because of its short channel, so the trip sits within about 1 mV of balance.
 XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* hysteresis, about a tenth of the tail into the tap side while PEN is low, centred in 5 to 10 mV over the corners
-* and mismatch: w = 1.68 leaves 5.01 mV at ss_cold and 9.93 mV at ff_hot over 20 samples (detector_block)
-XMh DA NB HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.68 l=4 ad=1.008 as=1.008 pd=4.56 ps=4.56
-XMhs HS PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* reference divider, 0.75% below VREF at REFL
+* The hysteresis is the ratio of two res_xhigh_po of one width, so it holds over temperature and
+* process. The divider draws about 57 nA from VREF at tt and 67 nA at ff_hot (at most 100 nA).
+XRt VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=18
+XRb1 REFL RB1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
+XRb2 RB1 RB2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
+XRb3 RB2 RB3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
+XRb4 RB3 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
+
+* reference select, VREF while pumping and REFL while idle
+* No current flows through the selected switch, so its on-resistance leaves the rising trip alone.
+* LVT because a 1.8 V PMOS at 1 V of gate drive is below threshold at ss_cold. The well is tied to VREF to
+* keep the gate within 1 V of the other terminals.
+XMsa REFI PENB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsb REFI PEN REFL VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage, the clamp's mirror against about 0.23 uA of sink, drawn only while pumping
 * The sink is short to keep X2 small, so its current follows NB only roughly. XMsp is narrow to keep O1
@@ -97,7 +110,8 @@ CwCA CA VSS 1f
 CwCB CB VSS 1f
 CwDA DA VSS 1f
 CwO1 O1 VSS 1f
-CwHS HS VSS 1f
+CwREFI REFI VSS 2f
+CwREFL REFL VSS 1f
 CwX2 X2 VSS 1f
 CwRDYB RDYB VSS 1f
 CwRDY RDY VSS 1f

@@ -53,7 +53,8 @@ XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2
 
 * reference divider, 0.75% below VREF at REFL
 * The hysteresis is the ratio of two res_xhigh_po of one width, so it holds over temperature and
-* process. The divider draws about 57 nA from VREF at tt and 67 nA at ff_hot (at most 100 nA).
+* process. The divider draws 56.6 nA from VREF at tt (iref_na, detector_block) and more at ff_hot, where
+* the resistors are low. Keep it under 100 nA, because VREF comes through 1 kohm.
 XRt VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=18
 XRb1 REFL RB1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
 XRb2 RB1 RB2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=594

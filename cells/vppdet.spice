@@ -22,28 +22,30 @@ CbCd4 N3 VSS 19.36f
 CbCd3 N2 VSS 19.36f
 CbCd2 TAP VSS 19.36f
 
-* bias input, same size as the bias PMOS mirror
-XMbi IBC IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
-* half the input current into the NMOS reference
-XMbn NB IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-XMnb NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* bias input and the NMOS reference at half the input current
+* The mirrors are long for matching: the tail and sink currents set the spread of the decision time at
+* ss_cold. Every device that mirrors NB keeps l = 8, except the sink.
+XMbi IBC IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XMbn NB IBC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XMnb NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* tail, 10 references for about 0.39 uA, set by the 200 ns decision at ss_cold
-XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
+* tail, 10 references for about 0.39 uA at tt
+XMt TAIL NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=12 as=12 pd=41.2 ps=41.2
 
-* input pair, 16 um2 each; a larger gate slows the decision, because it loads the tap
-XMia CA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMib CB REFI TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, 24 um2 each, two fingers with a shared drain
+XMia CA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2.4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMib CB REFI TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2.4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* cascodes hold the pair drains a threshold below VDD, small to keep O1 light
-XMca DA VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
-XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+* cascodes hold the pair drains a threshold below VDD
+* They sit in triode at ss_cold, so CB is part of O1. Minimum width keeps O1 light.
+XMca DA VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* first-stage mirror load, 9.4 um2 each
-* Its mismatch sets most of the offset, but its gate area also sets the mirror pole, which dominates the
-* decision at ss_cold. Keep it from growing further without more tail current.
-XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=3.75 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=3.75 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* first-stage mirror load, 11.8 um2 each, two fingers with a shared drain
+* Its mismatch sets most of the offset, and its gate area sets the mirror pole at DA. A longer load
+* lowers the referred mismatch but takes headroom that the pair lacks at ss_cold (pair Vds about 0.1 V).
+XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=4.2 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=4.2 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 
 * O1 clamp, a diode to VDD that carries the excess of the VREF side
 * It holds O1 within about a threshold of VDD, so XMlb never sees the whole supply, and O1 has little
@@ -52,14 +54,35 @@ XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=3.75 ad=0.725 as=0.725 pd=5.5
 XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * reference divider, 0.75% below VREF at REFL
-* The hysteresis is the ratio of two res_xhigh_po of one width, so it holds over temperature and
-* process. The divider draws 56.6 nA from VREF at tt (iref_na, detector_block) and more at ff_hot, where
-* the resistors are low. Keep it under 100 nA, because VREF comes through 1 kohm.
-XRt VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=18
-XRb1 REFL RB1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
-XRb2 RB1 RB2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
-XRb3 RB2 RB3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
-XRb4 RB3 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=594
+* The hysteresis is a ratio of res_xhigh_po, so it holds over temperature and process. Every segment is
+* the same l = 216 unit, 12 in parallel above REFL and 11 in series below, so the ratio is 1/133 and the
+* units match. A short top segment (l = 18) let the operating point converge to REFL near -10 kV in 2 of
+* 60 mismatch samples at tt, because a short res_xhigh_po turns negative in its voltage fit above about
+* 7 V per um. The divider draws about 57 nA from VREF at tt; keep it under 100 nA, because VREF comes
+* through 1 kohm.
+XRt1 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt2 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt3 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt4 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt5 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt6 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt7 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt8 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt9 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt10 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt11 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt12 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb1 REFL RB1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb2 RB1 RB2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb3 RB2 RB3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb4 RB3 RB4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb5 RB4 RB5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb6 RB5 RB6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb7 RB6 RB7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb8 RB7 RB8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb9 RB8 RB9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb10 RB9 RB10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRb11 RB10 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
 
 * reference select, VREF while pumping and REFL while idle
 * No current flows through the selected switch, so its on-resistance leaves the rising trip alone.
@@ -69,10 +92,10 @@ XMsa REFI PENB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XMsb REFI PEN REFL VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage, the clamp's mirror against about 0.23 uA of sink, drawn only while pumping
-* The sink is short to keep X2 small, so its current follows NB only roughly. XMsp is narrow to keep O1
-* light: at 2 um the slowest of 20 mismatch samples at ss_cold took 215 ns to decide, at 0.84 um 196 ns.
+* X2 and O1 set the decision time at ss_cold: each fF on X2 adds about 7 ns and each fF on O1 about 4 ns
+* (detector step at 7 mV, nominal). The sink is folded to halve its drain on X2, and XMsp is narrow.
 XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
-XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2
+XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=2 ad=0.9 as=1.8 pd=4.2 ps=8.4
 
 * bias-ready detect, a weak pull-up of ten long devices against 4 references
 XMr1 R1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
@@ -88,14 +111,14 @@ XMr10 RDYB VSS R9 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252
 * couple RDYB to a fast supply ramp, because the long pull-up alone takes microseconds
 XCr RDYB VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 CbCr VDD VSS 2.56f
-XMrn RDYB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=4.8 as=4.8 pd=17.2 ps=17.2
+XMrn RDYB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=17.2 ps=17.2
 XMrip RDY RDYB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMrin RDY RDYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* PEN gate, minimum devices into a 5 fF input
+* PEN gate, minimum devices into a 5 fF input; XMgna is minimum too, because its gate loads X2
 XMgpa PENB X2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMgpb PENB RDY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
-XMgna PENB X2 GM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
+XMgna PENB X2 GM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMgnb GM RDY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMop PEN PENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMon PEN PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04

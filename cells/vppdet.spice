@@ -43,7 +43,8 @@ XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 p
 
 * first-stage mirror load, 11.8 um2 each, two fingers with a shared drain
 * Its mismatch sets most of the offset, and its gate area sets the mirror pole at DA. A longer load
-* lowers the referred mismatch but takes headroom that the pair lacks at ss_cold (pair Vds about 0.1 V).
+* lowers the referred mismatch but takes headroom that the pair lacks at ss_cold, where its drains sit
+* about 0.1 V above TAIL.
 XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=4.2 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=4.2 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 
@@ -56,10 +57,10 @@ XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2
 * reference divider, 0.75% below VREF at REFL
 * The hysteresis is a ratio of res_xhigh_po, so it holds over temperature and process. Every segment is
 * the same l = 216 unit, 12 in parallel above REFL and 11 in series below, so the ratio is 1/133 and the
-* units match. A short top segment (l = 18) let the operating point converge to REFL near -10 kV in 2 of
-* 60 mismatch samples at tt, because a short res_xhigh_po turns negative in its voltage fit above about
-* 7 V per um. The divider draws about 57 nA from VREF at tt; keep it under 100 nA, because VREF comes
-* through 1 kohm.
+* units match. With a short top segment (l = 18) the operating point at VPP 4.93 V, VDD 0 put REFL near
+* -10 kV in 2 of 60 mismatch samples at tt (op only, outside detector_block), because the voltage fit of
+* a short res_xhigh_po turns negative above about 7 V per um. The divider draws 56.7 nA from VREF at tt
+* (iref_na, detector_block); keep it under 100 nA, because VREF comes through 1 kohm.
 XRt1 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
 XRt2 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
 XRt3 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
@@ -92,8 +93,9 @@ XMsa REFI PENB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XMsb REFI PEN REFL VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage, the clamp's mirror against about 0.23 uA of sink, drawn only while pumping
-* X2 and O1 set the decision time at ss_cold: each fF on X2 adds about 7 ns and each fF on O1 about 4 ns
-* (detector step at 7 mV, nominal). The sink is folded to halve its drain on X2, and XMsp is narrow.
+* X2 and O1 set the decision time at ss_cold. In a nominal step test at 7 mV outside detector_block,
+* each fF on X2 added about 7 ns and each fF on O1 about 4 ns, so the sink is folded to halve its drain
+* on X2 and XMsp stays narrow.
 XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=2 ad=0.9 as=1.8 pd=4.2 ps=8.4
 

@@ -5,16 +5,16 @@ supply to a regulated 5.0 V rail (VPP) and drives the gate of a high-voltage swi
 reverse bias. The switch gate is driven through a capacitively coupled level shifter whose latch sits between VPP
 and a floor rail about 1.8 V below it, so no static current flows through the level shifter. A test mode counts
 pumping half cycles over a 128-cycle window, so the rail's load can be read as a digital code without an analog
-pad.
+pad. A supply lockout holds the pump parked until VDD is inside its range.
 
 ```
- CLK 1 MHz ──┬──────────────────────────────────────────────────┐ refresh edges
-             v                                                  v
- EN ──> clkgen ──PH1/PH2──> pump (4 cross-coupled stages) ──> VPP (100 pF) ──> hvcore ──> OUT (200 fF switch gate)
-          ^  └──PENS──> tmctl (test counter, logic)             │      ^        ^ IN (1.8 V)
-          │                                                     v      │
-          └──────────── PEN ──── vppdet (divider /5 + comparator) <── VREF 1.000 V
-                                    ^ IBC      bias (nanoamp reference) ── IBF (bleed) ─┘
+ CLK 1 MHz ──┬──────────────────────────────────────────────────────┐ refresh edges
+             v                                                      v
+ EN ──> lockout ──> clkgen ──PH1/PH2──> pump (4 stages) ──> VPP (100 pF) ──> hvcore ──> OUT (200 fF switch gate)
+         ^ VDD, VREF  ^  └──PENS──> tmctl (test counter)      │      ^        ^ IN (1.8 V)
+                      │                                       v      │
+                      └────── PEN ──── vppdet (divider /5 + comparator) <── VREF 1.000 V
+                                          ^ IBC   bias (nanoamp reference) ── IBF (bleed) ─┘
 ```
 
 ## Results
@@ -64,6 +64,7 @@ has failures that are all on the pending list, `signoff/pending`, and is not sig
 | `make layout-png` | Redraws `doc/img/hvcore_layout.png` from the drawn hvcore |
 | `make flow` | Runs the test counter through the stock OpenROAD flow (ORFS in `$FLOW_HOME`) into `build/flow/` and prints its violations and worst setup and hold slack over the slow and fast corners |
 | `make crossings` | Runs the block benches at the crossings of the ranges (`crossings/crossings.toml`), outside CI |
+| `make seeds` | Runs the benches with mismatch rows again with seeds 2 and 3, outside CI, and writes sign-off's tables into `doc/mismatch_seeds.md`; about 3 core-hours |
 
 `.ci/run` installs the packages that the build uses, then calls `make test` and prints the pending list. It
 fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` and `make testcode-sweep` need matplotlib, which CI does not install.

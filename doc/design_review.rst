@@ -380,3 +380,172 @@ cells.
      - Own rows detector_hysteresis_mismatch (signoff sim detector_block, 20 samples at each corner): 5.01 mV
        at least (ss_cold) and 9.93 mV at most (ff_hot), 6.47 to 8.01 mV at tt; met, with little room at either
        end.
+
+Review of the built specification
+----------------------------------
+
+The build with every row of the specification met was rerun from a clean clone, and extra runs were made against
+the landed cells with hvcore and bias extracted: the detector's mismatch rows with two other draws of samples, the
+regulation and lsdelay benches at seven crossings of the ranges, lsdelay over 20 mismatch samples at its slowest
+crossing, slow supply ramps and the supply held below its range. Figures in the last column are from the runs
+named there, made on the circuits that carry each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - E1
+     - The detector's mismatch rows held on their own seed only. With seed 2 the hysteresis fell to 4.66 mV at
+       ss_cold and the offset's 3 sigma reached -8.36 mV, because the hysteresis was a tail fraction into a
+       subthreshold pair and followed n kT/q (5.53 to 8.83 mV over the corners).
+     - serious
+     - The comparator's reference input is switched between VREF and a res_xhigh_po tap 0.75% below it, so the
+       hysteresis is a ratio of like resistors. The bias mirrors are long, the pair and load larger, and the second
+       stage faster.
+     - detector_block, 20 samples at each corner (signoff sim): hysteresis 7.19 to 7.62 mV over seeds 1, 2 and 3
+       at tt and ff_hot, 7.57 mV nominal at ss_cold and 7.48 to 7.57 mV at the four crossings. Offset 3 sigma
+       within -4.82 to 3.68 mV at tt (seed 1). With seed 2 at tt the offset's 3 sigma is -6.18 mV against -6, so
+       that row holds on two of three draws (`make seeds`, doc/mismatch_seeds.md).
+   * - E2
+     - The latch was unbalanced: at ss, -20 C, 1.62 V with low R and C the extracted core rose in 19.0 ns and fell
+       in 7.3 ns, and one of 20 mismatch samples rose in 20.3 ns.
+     - serious
+     - Node B carries a matched dummy of the driver's input stage. The rising case was mostly an edge at the end
+       of a refresh pulse, so each pulse now ends one gate ahead of its plate edge, and the coupling capacitors are
+       7 x 7 um.
+     - make crossings: every edge at most 8.28 ns (lsdelay) and 8.35 ns (refresh sweep, 100 edges) at the four
+       crossings, slower over faster edge at most 1.036. lsdelay over 20 samples at ss with low R and C: rise up
+       to 8.59 ns, fall up to 8.71 ns.
+   * - E3
+     - VPP overshot in a slow power-up (5.39 V at tt with a 1 ms ramp, 5.51 V at sf) and ran away with the supply
+       held at 1.30 or 1.45 V, because the comparator stops deciding below about 1.6 V while the pump runs.
+     - fatal (device overstress)
+     - A supply lockout (`lockout`) compares a res_xhigh_po divider of VDD with VREF and holds clkgen's enable low
+       until the supply passes about 1.55 V, with its own hysteresis.
+     - supply_low (signoff sim, settled rail): 5.027 to 5.122 V at 1.3, 1.45 and 1.55 V at every corner.
+       lockout_block over 20 samples at each corner: release 1.5455 to 1.5777 V, engage 1.4795 to 1.5190 V.
+       A 1 ms ramp at tt from a discharged rail peaked at 5.016 V. The band between the engage point and the
+       detector's supply floor is still open (H1).
+   * - E4
+     - CI took 195 core-minutes, the most that a 2-core machine finishes inside CI's limit.
+     - serious
+     - Regulation, power split and test-code benches start settled, regulation runs stop at 60 us once three
+       PENS falls have come, lsdelay is a short deck beside the refresh sweep, the sweep settles in 8 us, and
+       the whole-circuit transients use KLU where it was faster.
+     - README, table of core-minutes by bench from the CI run.
+   * - E5
+     - The layout script had grown into a band placer and channel router with automatic track assignment.
+     - minor
+     - Not extended. The dummy stage and the new steering devices are placed by the existing bands, and no wire
+       was added to the router.
+     - Reading of `layout/` at the next review.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - G1
+     - In 3.3 V mode VIN33 on the stage-3 input forward-biases the stage-3 and stage-4 PMOS drains whenever VPP is
+       below it.
+     - serious (silicon)
+     - The VIN33 switch opens while EN is low, and every enable starts on four stages from VDD.
+     - Covered by later work (the 3.3 V input is on the pending list).
+   * - G2
+     - A 50% efficiency target in 3.3 V mode cannot be met.
+     - serious
+     - 33% binding, 40% as a stretch.
+     - Covered by later work.
+   * - G3
+     - A second channel doubles the floor diodes' current and leaves 0.24 V of flip margin.
+     - serious
+     - Both floor PMOS double in width.
+     - Covered by later work (the second output is on the pending list).
+   * - G4
+     - A 70 us regulation run does not always show three PENS falls.
+     - serious
+     - The run starts settled, stops at 60 us once three falls have come and goes on to 120 us otherwise. It still
+       fails below three.
+     - regulation, 20 samples at tt with no load: the latest second fall came at 47 us, and a sample with a trip
+       50 mV low (VREF 0.99 V at ss_cold) reached its falls at 55, 75 and 95 us inside the 120 us run.
+   * - G5
+     - The CI budget did not close with both later modes.
+     - serious
+     - This change measures the cost by bench; the later modes are budgeted against it.
+     - Covered by later work; README table for this change.
+   * - G6
+     - A switched divider tap of the VPP ladder cannot make the hysteresis independent of temperature.
+     - minor
+     - Not used: the switched tap is on a res_xhigh_po divider of VREF (E1).
+     - See E1.
+
+Review of the margins and the lockout
+-------------------------------------
+
+The section "Margins and the supply lockout" of :doc:`architecture <architecture>` was given, with the
+specification and the cells, to a reviewer who had no part in it. It worked by hand and with its own ngspice decks
+and `signoff sim` runs on a scratch copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - H1
+     - The lockout's hysteresis band lies below the lowest supply at which the detector still decides. At ss_cold
+       the first stage's pair has about 40 mV across it at 1.62 V, and below about 1.52 V PEN never falls; the
+       lockout engages at 1.47 to 1.51 V there. With the supply held at 1.50 V at ss_cold VPP passed 5.5 V after
+       30 us and reached 6.54 V at 150 us.
+     - fatal
+     - Open. A detector with an LVT mirror and thin-oxide cascodes in an isolated p-well decided down to 1.40 V in
+       a scratch deck, but that candidate, with thick-oxide reference switches, failed the detector rows and was
+       withdrawn. The faster second stage of E1 moved the runaway later.
+     - Own row supply_low_band (1.50 and 1.52 V, settled rail): 5.341 V at ss_cold, 1.50 V, still rising at the
+       end of the 50 us run; 5.091 V at 1.52 V. On the pending list.
+   * - H2
+     - With VREF absent the lockout does not lock at tt and ff_hot, because its tail and sink are biased from VREF.
+       The detector then holds PEN low (REFI at 0 V), so VPP stayed at 0.72 V in the reviewer's run.
+     - minor
+     - None in the circuit. The datasheet asks for VREF within its range before the supply passes 1.4 V.
+     - Reviewer's lockout deck with VREF at 0 for 100 us: ENPUMP high at tt and ff_hot; whole circuit at tt, 1.45 V:
+       VPP 0.72 V.
+   * - H3
+     - With VREF absent the reference switch XMsa has its gate at VDD and its other terminals at 0 V, 1.98 V at
+       ff_hot, the 1.8 V device's limit.
+     - minor
+     - None in the circuit. The datasheet's power-up order (H2) keeps VREF up while VDD is high.
+     - By hand; the stress bench runs with VREF at 1.0 V (stress_lv_margin).
+   * - H4
+     - The VREF pin carries a DC load that the datasheet did not state. From 100 kohm of source the rising trip
+       fell by 25 to 31 mV at VPP.
+     - minor
+     - The datasheet states the load (about 50 to 70 nA) and a source impedance of at most 10 kohm.
+     - detector_block: iref 49 to 67 nA at the four crossings.
+   * - H5
+     - The plan gave the lockout's current as about 60 nA; it draws 0.135 uA at tt.
+     - minor
+     - The plan gives the simulated figures.
+     - Row lockout_supply: 0.135 uA at tt (limit 0.15 uA).
+
+Checked by the reviewer and not faults: charge injection of the reference switches at each PEN edge (one PEN edge
+per crossing at every corner, with 1 kohm and 100 kohm of source), the reference divider's settling (about 13 ns),
+the switches' gate and well voltages with VREF present, PEN before the bias is ready, the lockout's release against
+1.62 V over 40 samples (at most 1.5783 V), the lockout parked on slow and fast ramps (at most 0.103 V), EN toggled
+while locked, the matched dummy and the pulse-ending NOR, and the steady state of the regulation window with a trip
+50 mV low.

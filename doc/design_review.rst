@@ -478,7 +478,8 @@ Review of the plan beyond the specification
      - serious
      - The run starts settled, stops at 60 us once three falls have come and goes on to 120 us otherwise. It still
        fails below three.
-     - regulation, 20 samples at tt with no load: the latest second fall came at 47 us, and a sample with a trip
+     - regulation at tt with no load, the first 11 of 20 samples (a run stopped there): the latest second fall came at
+       47 us, and a sample with a trip
        50 mV low (VREF 0.99 V at ss_cold) reached its falls at 55, 75 and 95 us inside the 120 us run.
    * - G5
      - The CI budget did not close with both later modes.

@@ -20,7 +20,7 @@ models.
 | CLK | input | VDD | 1 MHz clock; each rising edge re-sends IN to the latch |
 | EN | input | VDD | enable; low parks both pump phases low and holds the latch input low |
 | IN | input | VDD | switch command |
-| VREF | input | 1.000 V | reference for the rail; VPP regulates to 5 x VREF |
+| VREF | input | 1.000 V | reference for the rail and the supply lockout; VPP regulates to 5 x VREF; draws 50 to 70 nA DC |
 | VPP | output | 5.0 V | regulated rail, 100 pF reservoir on chip |
 | OUT | output | 0 V or VPP | switch gate, up to 200 fF |
 | PENS | output | VDD | pump enable of the running half cycle, for the test counter |
@@ -38,14 +38,20 @@ The test counter `tmctl` is logic on VDD with its own pins.
 ## Operation
 
 With EN high, clkgen passes the clock to the pump as two non-overlapping phases whenever the detector asks for
-charge. The detector compares VPP/5 against VREF with about 7 mV of hysteresis at the tap, all of it below VREF,
-and samples its decision at both clock edges, so the pump runs in bursts of whole half cycles. The pump has four
+charge. The detector compares VPP/5 against VREF while the pump runs and against a tap of a res_xhigh_po divider
+0.75% below VREF while it is idle, so its hysteresis of about 7.5 mV at the tap is a ratio of like resistors and
+lies below VREF at every corner. clkgen samples the decision at both clock edges, so the pump runs in bursts of whole half cycles. The pump has four
 cross-coupled stages with 3 pF per branch. Its bottom-plate edges are slowed to about 50 to 90 ns by series poly
 resistors. Every switch gate is kicked from the fast predriver phases, so each switch turns on before its plate
 moves, and a 12 pF capacitor on each stage input carries the non-overlap gap. No drain junction of the pump is
 forward-biased by more than 0.33 V at any rail level from VDD to 5.25 V at the sign-off corners (0.35 V at the
 crossings), so the substrate PNP of the PMOS drains
 takes less than 0.01% of the pumped charge (pump_pnp).
+
+A supply lockout compares a divider of VDD with VREF and holds clkgen's enable low until VDD has risen past about
+1.55 V. It parks the pump again when VDD falls below about 1.49 V, because below about 1.5 V the detector's
+comparator no longer stops the pump. Between the lockout's engage point and that floor, at ss_cold, the pump is
+not held (see "What was not run" and the pending list).
 
 After power-up the detector holds PEN low until its bias-ready flag rises, so VPP leaves its parked level about
 4 us after enable at tt and 7 us at ss_cold, as the start-up plot shows (system bench, runs of `make plots`), and
@@ -73,10 +79,15 @@ the code and the counter.
 | VDD | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
 | CLK | 1 MHz, 2 ns edges, through 1 kohm |
-| VREF | 1.000 V |
+| VREF | 1.000 V, from at most 10 kohm, up before VDD passes 1.4 V |
 | load on VPP | 0 to 1 uA |
 | load on OUT | up to 200 fF |
 | input edges | at least 1 us apart |
+
+VREF loads its source with the detector's reference divider. From 100 kohm of source the rising trip falls by 25
+to 31 mV at VPP (design review, H4). The lockout's tail is biased from VREF, so with VREF absent it does not hold
+the pump parked; the detector then holds PEN low, but VREF must be up before VDD enters the band where the
+detector stops deciding.
 
 The input rate is limited by the floor rail, which must recover after each flip. The lsdelay bench runs 100 edges
 1 us apart and the floor bench eight edges 4 us apart; faster sequences were not simulated.
@@ -156,8 +167,8 @@ mismatch only at the three sign-off corners.
 
 Each block's shortest bench was run once at the crossings of the specification's ranges (slow and cold, and fast
 and hot at low supply, each with high and with low R and C), with `make crossings`; CI does not run them. Every
-row was met at every crossing. The closest figures are the level shifter's rising delay, 19.0 ns against 20 ns
-with slow transistors and low R and C, and the pump's charge per clock, 3.72 pC against 3.5 pC there. The
+row was met at every crossing. The closest figure is the pump's charge per clock, 3.72 pC against 3.5 pC with slow
+transistors and low R and C. The level shifter's slowest edge there is 8.35 ns (refresh sweep). The
 figures and the runs that made them are in the crossings note (`doc/crossings.md`).
 
 ## Test code against load
@@ -251,6 +262,11 @@ picture from `make layout-png`.
   whole circuit (the model scales its trips with VREF, but that was not compared with the transistors).
 - Temperatures and supplies between the corners and crossings, and aging.
 - The test code on the transistors at loads other than 0.5 and 1 uA.
+- The supply held between the lockout's engage point and the detector's supply floor is run at 1.50 and 1.52 V
+  only, without mismatch; at ss_cold and 1.50 V VPP reaches 5.34 V in 50 us and is still rising (row
+  supply_low_band, on the pending list). The supply-low cases were not run over mismatch, and a supply dip and
+  return was not run.
+- The whole circuit with VREF absent or late.
 
 ## Every row
 

@@ -116,11 +116,12 @@ crossings:
 # Every seed is recorded, also when a row misses, so the status of each run is kept beside its table.
 SEEDS := 2 3
 SEED_BENCHES := regulation lsdelay refresh_sweep detector_block lockout_block
+SEED_JOBS ?=
 
 seeds: rtl layout
 	mkdir -p $(BUILD)/seeds
 	for seed in $(SEEDS); do \
-	  signoff sim signoff/olaboost.toml $(SEED_BENCHES) --seed $$seed --out $(BUILD)/seeds/seed$$seed; \
+	  signoff sim signoff/olaboost.toml $(SEED_BENCHES) --seed $$seed $(SEED_JOBS) --out $(BUILD)/seeds/seed$$seed; \
 	  echo $$? > $(BUILD)/seeds/seed$$seed.status; \
 	done
 	sh tools/seeds_doc.sh $(BUILD)/seeds "$(SEEDS)" "$(SEED_BENCHES)" > doc/mismatch_seeds.md

@@ -107,7 +107,7 @@ whole-circuit start-up.
 With the tap far below VREF, the first stage's mirror gave the VREF side no current and its output fell to VSS,
 which put the whole supply across a 1.8 V load device. A diode-connected HV PMOS from VDD to the first-stage
 output now carries the VREF side's excess current, and the second-stage PMOS mirrors it with a gain of 8, so the
-second stage compares currents and the output swings little before it trips. The tail is 0.35 uA at tt.
+second stage compares currents and the output swings little before it trips. The tail is about 0.39 uA at tt.
 
 The divider PMOS are 2.5 x 3 um, 6.25 times the former gate area, because mismatch spread VPP by 59 mV (one
 sigma). Their W/L rose from 0.3 to 0.83, since longer devices at the same W/L fall below the 3 nA floor at ss_cold.
@@ -125,7 +125,7 @@ hvcore benches, and those run on extracted netlists only when every cell in them
 ### Power
 
 The measured split at tt with 1 uA load (power split bench) is pump 10.4 uW, clkgen 1.0 uW, detector 1.0 uW
-(0.56 uA from VDD), bias 0.24 uW and hvcore 0.40 uW from VDD. From VPP the detector draws about 60 nA and hvcore
+(0.58 uA from VDD), bias 0.24 uW and hvcore 0.40 uW from VDD. From VPP the detector draws about 60 nA and hvcore
 about 95 nA.
 
 ## Margins and the supply lockout
@@ -138,11 +138,12 @@ overstressed the pump, and the latch was slow on one edge. This section gives th
 The hysteresis was a fraction of the subthreshold tail steered into one side of the input pair, so it followed
 n kT/q and spread from 5.5 mV at ss_cold to 8.8 mV at ff_hot. The comparator now compares the tap with VREF while
 the pump runs and with a tap 0.75% below VREF while it is idle. That lower tap comes from a res_xhigh_po divider on
-VREF, and two PMOS switches driven by PEN and its complement select the reference input. The hysteresis is then a
+VREF (12 equal segments in parallel over 11 in series, so no short segment can fall into the resistor model's
+false high-voltage state), and two PMOS switches driven by PEN and its complement select the reference input. The hysteresis is then a
 ratio of like resistors, about 7.5 mV at the tap at every corner. The selected switch carries no current, so its
 on-resistance does not move the rising trip. The divider draws about 60 nA from VREF, which is fed through 1 kohm
 in every bench. The input pair and mirror load are enlarged so that the offset's 3 sigma stays within 6 mV at the
-tap.
+tap, and every mirror of the tail reference is 8 um long, which narrows the spread of the decision time at ss_cold.
 
 ### Supply lockout
 

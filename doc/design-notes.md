@@ -113,6 +113,51 @@ the step.
 the zero-load drain from VPP above 0.1 uA at ss_cold (power_split), and the regulation bench stops with an error
 when PENS falls fewer than three times.
 
+**Hysteresis that followed n kT/q.** A fraction of the subthreshold tail steered into one side gave 5.53 mV at
+ss_cold and 8.83 mV at ff_hot, and with a second draw of samples 4.66 mV at ss_cold. The reference input is now
+switched between VREF and a res_xhigh_po tap 0.75% below it.
+
+**Reference switch below threshold.** A pfet_01v8 switch passing VREF has a threshold of about 1.12 V at ss_cold,
+so at 1 V of gate drive it barely conducted, and the reference node was kicked by the tap step through the pair and
+decayed slowly. The switches are pfet_01v8_lvt with their well on VREF, and two of them select the reference so
+that neither carries current.
+
+**False operating point in the reference divider.** A short res_xhigh_po top segment (l = 18 um) turned negative in
+the kit's voltage fit, and the operating point of the step test converged to REFL near -10 kV in 2 of 60 samples at
+tt, so PEN never moved (detector_block, tt sample 1). The divider is 23 equal segments of l = 216 um, 12 in parallel
+over 11 in series, and 0 of 60 samples failed.
+
+**Cost of many xhigh poly units.** Each res_xhigh_po is a nonlinear behavioural resistor. A divider of 37 units took
+a detector_block run from 24 to about 150 s at ss_cold; 23 long units cost about 8 s more than the old circuit.
+
+**Decision time set by X2 and O1.** In a step test at 7 mV outside the bench, each fF on X2 cost about 7 ns at
+ss_cold, each fF on O1 about 4 ns and each fF on DA 0.4 ns. A larger input pair (16 x 4 um) slowed the decision to
+235 ns, because its gate charge loads the capacitive tap. The sink is two fingers, and the cascodes and XMgna are
+minimum width.
+
+**Spread of the decision time.** XMnb was worth about 9 ns and XMbn 6 to 8 ns of delay per sigma at ss_cold.
+Lengthening every mirror of NB to 8 um cut the delay's sigma in a scratch deck from 24 to 16 ns; about 15 ns remains
+from the bias cell.
+
+**No headroom for a longer load.** At ss_cold the pair's drains sit about 0.1 V above TAIL. A 1.5/6 load gave
++2.75 mV of systematic offset and a 1/8 load +25 mV, because the pair went into triode. Tying the pair's bulk to
+TAIL made it worse (+18 mV).
+
+**LVT devices and mismatch.** nfet_01v8_lvt has no mismatch term in the kit's model, so it is not used for the pair,
+where it would hide the offset. An LVT load spread the offset more (sigma 2.4 mV) and added -2.4 mV of systematic
+offset.
+
+**Supply floor of the first stage.** Below about 1.52 V at ss_cold PEN never falls, because DA, CA, CB and O1
+collapse together and O1 low reads as "pump" (design review, H1). An LVT mirror with LVT cascodes in an isolated
+p-well decided down to 1.40 V in a scratch deck, with the trip moving down (toward stop) below 1.45 V, where the
+thick-oxide second stage becomes the limit. With thick-oxide reference switches added for the VREF-absent stress,
+the same candidate gave 15 to 23 mV of hysteresis over 20 samples at tt and no decision in 16 of 20 samples at
+ss_cold, and it was withdrawn. A diode_pw2dn from TAIL to VDD in that candidate made every transient crawl at 1 ns
+steps until the time-out. The case is open.
+
+**Seed numbering.** `signoff sim --seed 1` draws samples 10001 to 10020, not the default draw 1 to 20 of CI, so a
+draw with seed 1 is a fourth draw. In it the offset's mean less 3 sigma was -6.18 mV at tt against -6 mV.
+
 ## Level shifter, floor and driver
 
 **Refresh too weak.** The first refresh did not flip a wrong latch at tt, because its 228 kohm source resistor let

@@ -12,9 +12,10 @@ bias are simulated from their extracted layouts there, the other blocks from the
 | ss_cold_lowrc | ss | 1.62 V | -20 C | low |
 | ff_hot_highrc | ff | 1.98 V | 85 C | high |
 
-Every row was met at every crossing. The detector bench was rerun alone, without mismatch samples, after its
-hysteresis device was resized to 1.68 um and its second-stage PMOS to 0.84 um (`signoff sim crossings/crossings.toml detector_block --corner C
---samples 0` at each crossing), and its rows below come from those runs.
+Every row was met at every crossing. The whole configuration ran with `make crossings` on the balanced latch and
+the lockout. The detector and lockout benches were then rerun alone on the detector with its resistor-ratio
+hysteresis (`signoff sim crossings/crossings.toml detector_block lockout_block`), and their rows below come from
+that run.
 
 | row | limit | ss_cold | ff_hot_lowvdd | ss_cold_lowrc | ff_hot_highrc | bench |
 |---|---|---|---|---|---|---|
@@ -22,9 +23,12 @@ hysteresis device was resized to 1.68 um and its second-stage PMOS to 0.84 um (`
 | Phases cut short by PEN | 0 | 0 | 0 | 0 | 0 | clkgen_block |
 | Pump charge per clock into 4.75 V | at least 3.5 pC | 4.70 | 3.81 | 3.72 | 7.56 | pump_block |
 | Pump drain forward bias, VDD to 5.25 V | at most 400 mV | 293 | 300 | 346 | 334 | pump_block |
-| Comparator delay, 7 mV overdrive | at most 200 ns | 141.9 | 74.7 | 114.6 | 94.5 | detector_block |
-| Hysteresis at the tap | 5 to 10 mV | 5.53 | 8.71 | 5.52 | 8.86 | detector_block |
-| Divider current at 5 V | 3 to 500 nA | 4.16 | 384 | 4.15 | 384 | detector_block |
+| Comparator delay, 7 mV overdrive | at most 200 ns | 137.1 | 84.8 | 114.4 | 103.4 | detector_block |
+| Hysteresis at the tap | 5 to 10 mV | 7.57 | 7.48 | 7.54 | 7.49 | detector_block |
+| Divider current at 5 V | 3 to 500 nA | 4.14 | 384 | 4.14 | 384 | detector_block |
+| Lockout release, rising supply | at most 1.60 V | 1.5553 | 1.5577 | 1.5546 | 1.5583 | lockout_block |
+| Lockout engage, falling supply | at least 1.46 V | 1.4890 | 1.5001 | 1.4896 | 1.4995 | lockout_block |
+| Gated enable while the supply rises to 1.45 V | at most 0.3 V | 0.103 | 0.031 | 0.103 | 0.031 | lockout_block |
 | Bias start-up, 1 us ramp | at most 10 us | 3.55 | 1.12 | 2.36 | 1.79 | bias |
 | Floor gap recovery after a flip | at most 1 us | 0 | 0 | 0 | 0 | floor_block |
 | Charge from VPP per refresh | at most 0.3 pC | 0.234 | 0.205 | 0.240 | 0.182 | floor_block |

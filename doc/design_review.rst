@@ -407,10 +407,12 @@ named there, made on the circuits that carry each fix.
      - The comparator's reference input is switched between VREF and a res_xhigh_po tap 0.75% below it, so the
        hysteresis is a ratio of like resistors. The bias mirrors are long, the pair and load larger, and the second
        stage faster.
-     - detector_block, 20 samples at each corner (signoff sim): hysteresis 7.19 to 7.62 mV over seeds 1, 2 and 3
-       at tt and ff_hot, 7.57 mV nominal at ss_cold and 7.48 to 7.57 mV at the four crossings. Offset 3 sigma
-       within -4.82 to 3.68 mV at tt (seed 1). With seed 2 at tt the offset's 3 sigma is -6.18 mV against -6, so
-       that row holds on two of three draws (`make seeds`, doc/mismatch_seeds.md).
+     - detector_block, 20 samples at each corner (signoff sim): hysteresis 7.19 to 7.75 mV in every sample of the
+       default draw and of seeds 2 and 3 at tt, ss_cold and ff_hot where run, 7.48 to 7.57 mV at the four
+       crossings. Offset mean plus and less 3 sigma -4.82 to 3.68 mV at tt, -4.60 to 4.01 mV at ss_cold and -4.66
+       to 3.66 mV at ff_hot (default draw); the slowest decision 153.6 ns at ss_cold (172.6 ns with seed 2). In a
+       fourth draw (`--seed 1`) at tt the offset's mean less 3 sigma is -6.18 mV against -6, so that row does not
+       hold for every draw. `make seeds` records seeds 2 and 3 in doc/mismatch_seeds.md.
    * - E2
      - The latch was unbalanced: at ss, -20 C, 1.62 V with low R and C the extracted core rose in 19.0 ns and fell
        in 7.3 ns, and one of 20 mismatch samples rose in 20.3 ns.

@@ -412,7 +412,7 @@ named there, made on the circuits that carry each fix.
        crossings. Offset mean plus and less 3 sigma -4.82 to 3.68 mV at tt, -4.60 to 4.01 mV at ss_cold and -4.66
        to 3.66 mV at ff_hot (default draw); the slowest decision 153.6 ns at ss_cold (172.6 ns with seed 2). In a
        fourth draw (`--seed 1`) at tt the offset's mean less 3 sigma is -6.18 mV against -6, so that row does not
-       hold for every draw. `make seeds` records seeds 2 and 3 in doc/mismatch_seeds.md.
+       hold for every draw. `make seeds` was not run to completion (pending list).
    * - E2
      - The latch was unbalanced: at ss, -20 C, 1.62 V with low R and C the extracted core rose in 19.0 ns and fell
        in 7.3 ns, and one of 20 mismatch samples rose in 20.3 ns.

@@ -227,7 +227,8 @@ tmctl is synthesisable SystemVerilog (`rtl/tmctl.sv`). Its benches, in the same 
 ## Drawn core
 
 hvcore is drawn by `layout/hvcore.py` from device cells that Magic's kit generators write, in bands around the
-latch: 119.6 x 142.3 um (17,027 um2). The latch pair, the pull-down pair with its resistors and the coupling
+latch: 20,035 um2 (sign-off's hvcore configuration). Node B of the latch carries a dummy of the driver's input stage,
+drawn as the mirror image of the real one, so both latch nodes carry the same load. The latch pair, the pull-down pair with its resistors and the coupling
 capacitors mirror about one axis. The latch NMOS and the driver's gate NMOS sit in isolated p-wells on VFLOOR
 inside deep n-wells, and the floor capacitor's bottom plate is on VFLOOR. The bias reference is drawn by
 `layout/bias.py` (116.1 x 74.9 um, 8,694 um2). Both are clean in the kit's KLayout deck and in Magic's rules and

@@ -16,6 +16,16 @@ def run_folder(root, bench, case, seconds, start="run.sp"):
     os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
 
 
+def fault_folder(root, seconds):
+    """Make a planted fault's folder whose run log was written `seconds` after its patch."""
+    fault = root / "faults" / "slip"
+    fault.mkdir(parents=True)
+    for name, stamp in (("patch.log", 0.0), ("run.log", float(seconds))):
+        (fault / name).write_text("")
+        os.utime(fault / name, (stamp, stamp))
+    return fault
+
+
 def run(*args):
     return subprocess.run([sys.executable, str(TOOL), *map(str, args)], capture_output=True, text=True)
 
@@ -55,12 +65,7 @@ def test_order_follows_cost_not_name(tmp_path):
 def test_command_bench_and_fault(tmp_path):
     print("a command bench and a planted fault")
     run_folder(tmp_path, "model", "tt", 90, start="run.log.cmd")
-    fault = tmp_path / "faults" / "slip"
-    fault.mkdir(parents=True)
-    (fault / "patch.log").write_text("")
-    (fault / "run.log").write_text("")
-    os.utime(fault / "patch.log", (0.0, 0.0))
-    os.utime(fault / "run.log", (300.0, 300.0))
+    fault = fault_folder(tmp_path, 300)
     table, _ = rows(run(tmp_path).stdout)
     assert table["model"] == (1, 1.5)
     assert table["faults"] == (1, 5.0)
@@ -68,12 +73,7 @@ def test_command_bench_and_fault(tmp_path):
 
 def test_fault_simulations_add_up(tmp_path):
     print("a fault that reruns its row at two corners side by side")
-    fault = tmp_path / "faults" / "slip"
-    fault.mkdir(parents=True)
-    (fault / "patch.log").write_text("")
-    (fault / "run.log").write_text("")
-    os.utime(fault / "patch.log", (0.0, 0.0))
-    os.utime(fault / "run.log", (60.0, 60.0))
+    fault = fault_folder(tmp_path, 60)
     run_folder(fault / "run", "pump_block", "tt", 60)
     run_folder(fault / "run", "pump_block", "ss_cold", 60)
     run_folder(tmp_path, "system", "tt", 60)

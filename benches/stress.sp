@@ -25,9 +25,6 @@ Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
 
-* sparse solver, faster on the whole circuit
-.option klu
-
 .control
 set num_threads=1
 set filetype=binary

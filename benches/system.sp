@@ -35,9 +35,6 @@ Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
 
-* sparse solver, faster on the whole circuit
-.option klu
-
 .control
 set num_threads=1
 save v(vpp) v(out) v(in) v(vdd)

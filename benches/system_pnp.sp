@@ -34,9 +34,6 @@ XQb3 sub xdut.xpump.v4 xdut.xpump.b3 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQa4 sub vpp xdut.xpump.a4 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XQb4 sub vpp xdut.xpump.b4 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* sparse solver, faster on the whole circuit
-.option klu
-
 .control
 set num_threads=1
 save v(vpp) i(Vsub)

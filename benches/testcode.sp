@@ -24,7 +24,6 @@ Xdut vdd 0 clk en in vref vpp out pens olaboost
 
 * reservoir, stage inputs and flying nodes start settled
 .include benches/settled.inc
-.option klu
 
 * test-mode counter in co-simulation
 Vrst rst 0 pwl(0 0 1u 0 1.002u {vdd})

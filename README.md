@@ -19,29 +19,35 @@ pad. A supply lockout holds the pump parked until VDD is inside its range.
 
 ## Results
 
-The sign-off run that `.ci/run` made on a clean clone on 2026-12-24 met every row of the specification and every
-own row, except two stretch rows: the efficiency (32.0% at tt against 35%) and the level shifter's energy per
-input cycle (5.8 to 7.8 pJ against 2 pJ). hvcore ends in `SIGNOFF PASS` and olaboost in `SIGNOFF PASS`, and the
-pending list is empty. The datasheet (`doc/datasheet.md`) holds every row with its limit and its figure at each
-corner, the power split, the mismatch spreads, the model's agreement and what was not run. That run took 1691 s
-on this machine (8 cores) and 201 minutes of CPU, so a 2-core machine needs about 101 minutes.
+The circuit now carries the repairs of the review of the built specification: the detector's hysteresis is a
+ratio of res_xhigh_po resistors on the VREF side (7.19 to 7.75 mV at the tap over every corner and four draws of
+mismatch samples, detector_block), a supply lockout parks the pump until VDD has passed about 1.55 V, the
+level-shifter latch is balanced (slower edge at most 1.08 times the faster, every edge at most 8.71 ns at every
+corner and crossing, extracted), and the regulation, power-split and test-code benches start settled.
 
-| quantity | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| VPP in regulation, 0 and 1 uA (4.75 to 5.25 V) | 4.963 to 5.018 V | 4.953 to 5.015 V | 4.940 to 5.021 V |
-| Enable to VPP at 4.75 V, 1 uA (at most 200 us) | 90.3 us | 68.6 us | 54.1 us |
-| Supply power, 1 uA (at most 30 uW) | | 15.6 uW | |
-| Level-shifter delay, worse edge, extracted (at most 20 ns) | 7.8 ns | 4.5 ns | 3.2 ns |
-| Test code, 1 uA less 0.5 uA (at least 4 counts) | 14 | 11 | 9 |
-| Model start-up against the transistors (at most 15%) | 3.7% | 0.6% | 7.0% |
+The last `.ci/run` on a clean clone of this work did not finish inside the session that made it. In that run
+hvcore ended in `SIGNOFF PASS` (DRC and LVS clean, worst level-shifter delay 8.56 ns, the layout fault caught),
+the 68 unit tests passed, and every regulation run finished: VPP stayed within 4.947 to 5.027 V at the three
+corners, 4.885 to 5.063 V over 20 mismatch samples at tt, with 14.95 uW and 33.3% efficiency at tt and 1 uA. Its
+system runs did not finish within their 20 minutes while seed runs and a helper's runs shared the machine, so KLU
+was taken out of the system, test-code, stress and PNP decks before the last commit; no run of `.ci/run` has been
+made on that commit. Open items are on the pending list (`signoff/pending`): the supply band between the lockout's
+engage point and the detector's supply floor at ss_cold (design review H1, 5.34 V at 1.50 V), the detector offset
+in other draws of samples, the seeds record, and the two later modes. The previous table of figures is replaced
+by the datasheet's, which is regenerated from a finished sign-off run with `make datasheet`.
 
-The drawn core (17,027 um2) and the bias cell (8,694 um2) are DRC clean in the kit's KLayout deck and in Magic's
-rules and match their schematics in LVS. The four planted faults (flying capacitors at a third, the hysteresis
-switch on the wrong phase, a latch well tied to VSS, and a test window one cycle short, under which tmbench fails
-9 of its 21 checks) are caught. tmctl routes with no violation through the stock OpenROAD flow, with 293.5 ns of
-setup slack and 0.128 ns of hold slack over its slow and fast corners. The crossings are in
-`doc/crossings.md`, the test code against load in `doc/testcode_sweep.md`, the review's findings in
+The drawn core (20,035 um2) and the bias cell (8,694 um2) are DRC clean in the kit's KLayout deck and in Magic's
+rules and match their schematics in LVS. The four planted faults are the flying capacitors at a third, the
+hysteresis switch on the wrong phase, a latch well tied to VSS and a test window one cycle short. The crossings
+are in `doc/crossings.md`, the test code against load in `doc/testcode_sweep.md`, the review's findings in
 `doc/design_review.rst` and the failures met during design in `doc/design-notes.md`.
+
+### CI cost
+
+The previous build's `.ci/run` took 195 core-minutes (1661 s on 8 cores). The measured split of the new benches
+was not taken, because the run above did not finish. `tools/bench_cost.py build/signoff/olaboost
+build/signoff/hvcore` prints the core-minutes of each bench from a finished sign-off run, from the time between
+each run's deck and the end of its log.
 
 ## Using it
 

@@ -243,6 +243,12 @@ an ammeter on each, took about 0.1 s a time point and a hundred times as many po
 and ran past 20 minutes at tt. With the default solver the same microsecond took 8 s. The power split runs without
 KLU; the regulation bench, which instantiates the top level, ran 20% faster with it (119 against 96 s at tt, 1 uA).
 
+**Whole-circuit runs past their time-out.** In a `.ci/run` that shared the machine with other simulations (load
+about 12 on 8 cores), the six system runs did not finish within their 20 minutes and the test-code runs took more
+than 24 minutes. The whole-circuit benches now use the default solver, except regulation and supply_low, where KLU
+was measured, and their time-outs are doubled. A run alone on the machine takes about 2.8 s a microsecond of the
+system bench at a load of 8.
+
 **Regulation window with a settled start.** Started settled at 5.0 V, a mismatch sample whose rising trip sits
 below 5.0 V first droops to its falling trip, which took up to 35 us with no load (regulation bench, 20 samples at
 tt), so a fixed 80 us run could end with only three PENS falls. The run stops at 60 us once three falls have come

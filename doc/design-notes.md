@@ -246,8 +246,8 @@ KLU; the regulation bench, which instantiates the top level, ran 20% faster with
 **Whole-circuit runs past their time-out.** In a `.ci/run` that shared the machine with other simulations (load
 about 12 on 8 cores), the six system runs did not finish within their 20 minutes and the test-code runs took more
 than 24 minutes. The whole-circuit benches now use the default solver, except regulation and supply_low, where KLU
-was measured, and their time-outs are doubled. A run alone on the machine takes about 2.8 s a microsecond of the
-system bench at a load of 8.
+was measured, and their time-outs are doubled. At a load of 8 on this machine the system bench took about 2.8 s a
+microsecond.
 
 **Regulation window with a settled start.** Started settled at 5.0 V, a mismatch sample whose rising trip sits
 below 5.0 V first droops to its falling trip, which took up to 35 us with no load (regulation bench, 20 samples at

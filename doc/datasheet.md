@@ -95,26 +95,28 @@ The input rate is limited by the floor rail, which must recover after each flip.
 
 ## Characteristics
 
-The figures come from the sign-off run that `.ci/run` made on a clean clone on 2026-12-24 (`signoff run
-signoff/olaboost.toml`), at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
+The rows of VPP in regulation, power, efficiency and the level shifter's delay and energy come from the runs of
+a `.ci/run` on a clean clone of this build that did not finish (its regulation and lsdelay runs had finished), the
+detector's rows from `signoff sim signoff/olaboost.toml detector_block` at each corner, and the other rows from the
+sign-off run of the previous build, whose circuits they share. Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 Benches that hold the clock generator, pump or detector simulate those blocks from their schematics; hvcore and
 bias are simulated from their extracted layouts (capacitance only) in every bench. The table of every row, with
 its limit and figure at each corner, is at the end of this sheet.
 
 | quantity | condition | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| VPP, lowest to highest in regulation | 0 and 1 uA | 4.963 to 5.018 | 4.953 to 5.015 | 4.940 to 5.021 | V |
+| VPP, lowest to highest in regulation | 0 and 1 uA | 4.950 to 5.012 | 4.949 to 5.015 | 4.947 to 5.027 | V |
 | Enable to VPP at 4.75 V | 1 uA load | 90.3 | 68.6 | 54.1 | us |
-| Supply power | 1 uA load | | 15.6 | | uW |
-| Efficiency, load power over supply power | 1 uA load | | 32.0 | | % |
-| Hysteresis at the tap | detector block bench | 5.53 | 7.06 | 8.83 | mV |
-| Comparator decision, 7 mV overdrive | tap rising | 142 | 92 | 72 | ns |
+| Supply power | 1 uA load | | 14.95 | | uW |
+| Efficiency, load power over supply power | 1 uA load | | 33.3 | | % |
+| Hysteresis at the tap | detector block bench | 7.57 | 7.46 | 7.44 | mV |
+| Comparator decision, 7 mV overdrive | tap rising | 137 | 100 | 82 | ns |
 | Divider current | VPP 5 V | 4.2 | 61 | 384 | nA |
 | Pump charge per clock | VPP 4.75 V | 4.70 | 5.48 | 5.99 | pC |
 | Pump drain forward bias | VPP from VDD to 5.25 V | 293 | 308 | 328 | mV |
 | Substrate charge through the drain PNP | VPP 3 to 4.75 V | 0.008 | 0.007 | 0.006 | % |
-| Level-shifter delay into the driver | worse edge | 7.8 | 4.5 | 3.2 | ns |
-| Level-shifter energy per input cycle | VPP 4.75 to 5.25 V | 5.8 to 6.3 | 6.4 to 6.8 | 7.3 to 7.8 | pJ |
+| Level-shifter delay into the driver | worse edge | 8.16 | 4.92 | 3.55 | ns |
+| Level-shifter energy per input cycle | VPP 4.75 to 5.25 V | 7.96 to 8.63 | 7.89 to 8.44 | 8.79 to 9.31 | pJ |
 | Charge from VPP per refresh | | 0.240 | 0.203 | 0.192 | pC |
 | Output held at DC, from its rail | 85 C | 0.002 | 0.004 | 0.012 | mV |
 | Held current beyond the floor bleed | 85 C | 0.54 | 0.92 | 2.39 | nA |
@@ -127,8 +129,8 @@ The level-shifter delay is timed into the driver. On OUT itself, with 200 fF, th
 bench at tt and VPP 5.0 V) shows the rise starting within 10 ns of IN and the fall only about 120 ns after it,
 because the driver's pull-down turns on after a break-before-make delay. No row times OUT's edges.
 
-Two stretch rows are missed. The efficiency is 32.0% against 35% at tt, and the level shifter's energy per input
-cycle is 5.8 to 7.8 pJ against 2 pJ. The drawn core's refresh pulses draw 0.19 to 0.24 pC from VPP each, two per
+Two stretch rows are missed. The efficiency is 33.3% against 35% at tt, and the level shifter's energy per input
+cycle is 7.9 to 9.3 pJ against 2 pJ, now taken on edges clear of the refresh pulse. The drawn core's refresh pulses draw 0.19 to 0.24 pC from VPP each, two per
 input cycle, which alone costs about 2 pJ.
 
 ## Power split

@@ -2,25 +2,16 @@
 .subckt lockout VDD VSS VREF EN ENPUMP
 
 * supply divider, 5.4 mm of xhigh poly, about 31 Mohm and 58 nA at 1.8 V
-* Five units above the tap and ten shorter ones below it put the rising trip at 1.530 V, and the bottom unit,
-* shorted while locked, puts the falling trip at 1.480 V. The comparator releases with the tap a few mV above
-* VREF and decides within microseconds, so on a 1 mV/us ramp the trips land at 1.555 and 1.495 V (tt).
-* The divider's own poly capacitance delays the tap by about 1 us after a supply step.
-XRt1 VDD NT1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=350
-XRt2 NT1 NT2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=350
-XRt3 NT2 NT3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=350
-XRt4 NT3 NT4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=350
-XRt5 NT4 TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l=350
-XRb1 TAP NB1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb2 NB1 NB2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb3 NB2 NB3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb4 NB3 NB4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb5 NB4 NB5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb6 NB5 NB6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb7 NB6 NB7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb8 NB7 NB8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb9 NB8 NB9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
-XRb10 NB9 NH VSS sky130_fd_pr__res_xhigh_po_0p35 l=330
+* Five l = 350 units above the tap and ten l = 330 below it put the rising trip at 1.530 V, and the bottom
+* unit, shorted while locked, puts the falling trip at 1.480 V. Each run of units in series is written as one
+* device of their total length: its body and mismatch scale with length as the units' do, the heads between
+* units would add under 0.05%, and one model instance in place of five or ten takes a share of the
+* whole-circuit simulation time off (the res_xhigh_po model is a costly behavioural resistor). The comparator
+* releases with the tap a few mV above VREF and decides within microseconds, so on a 1 mV/us ramp the trips
+* land at 1.555 and 1.495 V (tt). The divider's own poly capacitance delays the tap by about 1 us after a
+* supply step.
+XRt VDD TAP VSS sky130_fd_pr__res_xhigh_po_0p35 l=1750
+XRb TAP NH VSS sky130_fd_pr__res_xhigh_po_0p35 l=3300
 XRh NH VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=350
 
 * hysteresis switch, tens of kohm against the 2 Mohm unit down to 1.46 V

@@ -6,14 +6,14 @@ from pathlib import Path
 TOOL = Path(__file__).resolve().parent.parent / "tools" / "bench_cost.py"
 
 
-def run_folder(root, bench, case, seconds, start="run.sp"):
-    """Make a finished run whose log was last written `seconds` after its deck."""
+def run_folder(root, bench, case, seconds, start="run.sp", end="run.log"):
+    """Make a finished run whose log was last written `seconds` after its deck or command."""
     folder = root / "spec" / bench / case
     folder.mkdir(parents=True)
     (folder / start).write_text("* deck\n")
-    (folder / "run.log").write_text("done\n")
+    (folder / end).write_text("done\n")
     os.utime(folder / start, (1000.0, 1000.0))
-    os.utime(folder / "run.log", (1000.0 + seconds, 1000.0 + seconds))
+    os.utime(folder / end, (1000.0 + seconds, 1000.0 + seconds))
 
 
 def fault_folder(root, seconds):
@@ -64,7 +64,7 @@ def test_order_follows_cost_not_name(tmp_path):
 
 def test_command_bench_and_fault(tmp_path):
     print("a command bench and a planted fault")
-    run_folder(tmp_path, "model", "tt", 90, start="run.log.cmd")
+    run_folder(tmp_path, "model", "tt", 90, start="command.log.cmd", end="command.log")
     fault = fault_folder(tmp_path, 300)
     table, _ = rows(run(tmp_path).stdout)
     assert table["model"] == (1, 1.5)
@@ -101,3 +101,13 @@ def test_missing_folder_fails(tmp_path):
     result = run(tmp_path / "empty")
     assert result.returncode == 1
     assert "no spec folder" in result.stderr
+
+
+def test_folder_of_neither_kind_fails(tmp_path):
+    print("a case folder with no deck and no command")
+    folder = tmp_path / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "flow.log").write_text("")
+    result = run(tmp_path)
+    assert result.returncode == 1
+    assert "neither run.sp nor command.log.cmd" in result.stderr

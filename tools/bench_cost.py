@@ -25,7 +25,8 @@ def span(folder, start_name, end_name):
 
 
 def bench_runs(run_dir):
-    """Yield the bench and the seconds of every simulation under spec/."""
+    """Yield the bench and the seconds of every run under spec/: a deck from run.sp to run.log, a command
+    bench from command.log.cmd to command.log."""
     spec = os.path.join(run_dir, "spec")
     if not os.path.isdir(spec):
         raise CostError(f"{run_dir}: no spec folder, so this is not a sign-off run")
@@ -37,8 +38,13 @@ def bench_runs(run_dir):
             case_dir = os.path.join(bench_dir, case)
             if not os.path.isdir(case_dir):
                 continue
-            start = "run.sp" if os.path.isfile(os.path.join(case_dir, "run.sp")) else "run.log.cmd"
-            yield bench, span(case_dir, start, "run.log")
+            if os.path.isfile(os.path.join(case_dir, "run.sp")):
+                start, end = "run.sp", "run.log"
+            elif os.path.isfile(os.path.join(case_dir, "command.log.cmd")):
+                start, end = "command.log.cmd", "command.log"
+            else:
+                raise CostError(f"{case_dir}: neither run.sp nor command.log.cmd, so this is no bench run")
+            yield bench, span(case_dir, start, end)
 
 
 def fault_runs(run_dir):

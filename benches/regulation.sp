@@ -30,26 +30,40 @@ Xdut vdd 0 clk en in vref vpp out pens olaboost
 set num_threads=1
 save v(vpp) v(pens) v(vdd) i(VDD) i(Vload)
 
-* run to 60 us, and on to 120 us where fewer than three PENS falls have come by then
-* A sample whose rising trip sits below 5.0 V first droops to its falling trip, which takes up to 35 us
-* with no load, so its third burst can end after 60 us.
-stop when time > 60u
+* Run until five PENS falls have come, so that the window from the second fall holds three whole
+* regulation cycles: look at 30, 60 and 90 us, and else run on to 120 us, where three falls still do.
+* With 1 uA the cycle is about 4.5 us and the run ends at 30 us; with no load it is about 20 us (tt),
+* and the run ends at 90 us.
+stop when time > 30u
 tran 10n 120u 0 50n
 delete all
 let vddv = vecmax(v(vdd))
 let half = vddv / 2
-
-* count PENS falls
-* Stop with an error below three, because the window then holds no whole regulation cycle.
+let need = 5
+let falls = 0
+let look = 60e-6
+while look lt 100e-6
+  let low = v(pens) lt $&half
+  let points = length(low)
+  let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
+  if falls lt need
+    stop when time > $&look
+    resume
+    delete all
+  end
+  let look = look + 30e-6
+end
 let low = v(pens) lt $&half
 let points = length(low)
 let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
-if falls lt 3
+if falls lt need
   resume
   let low = v(pens) lt $&half
   let points = length(low)
   let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
 end
+
+* Stop with an error below three falls, because the window then holds no whole regulation cycle.
 if falls lt 3
   echo "error: $&falls PENS falls in the run, three needed"
   quit 1

@@ -33,7 +33,9 @@ Xdut vddcore 0 vppcore vddcore vppcore clk en in ibf out hvcore
 .control
 set num_threads=1
 save v(vppcore) v(out) i(vmeas) i(vmdd) i(vibf)
-tran 10n 601u
+* Steps of at most 100 ns: with the 10 ns that a bare 10n print step implies, every figure matched to
+* 0.1% (tt, 85 C, VPP 5.25 V) in ten times the time.
+tran 10n 601u 0 100n
 
 * settled currents and levels over the last 50 us of each segment
 let tseg = 300e-6

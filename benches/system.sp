@@ -1,7 +1,7 @@
 * Olaboost whole circuit, start-up and input edges
 .include cells/olaboost.spice
 
-.param tedge=210u
+.param tedge=150u
 .param tpitch=4u
 .param vin0={din*vdd}
 .param vin1={(1-din)*vdd}
@@ -18,7 +18,8 @@ Rclk clks clk 1k
 Ven ens 0 pwl(0 0 2u 0 2.002u {vdd})
 Ren ens en 1k
 
-* input held at din during start-up, then eight edges
+* input held at din during start-up, then eight edges from 150 us, 60 us after the slowest corner's
+* start-up (90 us at ss_cold); a start-up later than that shows as edges not followed
 Vin ins 0 pwl(0 {vin0} {tedge} {vin0} {tedge+2n} {vin1}
 + {tedge+tpitch} {vin1} {tedge+tpitch+2n} {vin0}
 + {tedge+2*tpitch} {vin0} {tedge+2*tpitch+2n} {vin1}
@@ -38,7 +39,7 @@ Xdut vdd 0 clk en in vref vpp out pens olaboost
 .control
 set num_threads=1
 save v(vpp) v(out) v(in) v(vdd)
-tran 10n 245u 0 50n
+tran 10n 185u 0 50n
 let vddv = vecmax(v(vdd))
 
 * start-up: enable at 2 us to VPP at 4.75 V
@@ -47,7 +48,7 @@ let t_vpp_us = (t_up - 2e-6) * 1e6
 print t_vpp_us
 
 * output against the held input from 4.75 V to the first edge
-let tedge = 210e-6
+let tedge = 150e-6
 let high = v(out) gt 0.5 * v(vpp)
 let want = v(in) gt 0.5 * vddv
 let late = (time gt t_up) * (time lt tedge)

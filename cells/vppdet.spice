@@ -37,53 +37,57 @@ XMia CA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2.4 nf=2 ad=1.45 as=2.9 pd=1
 XMib CB REFI TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=2.4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * cascodes hold the pair drains a threshold below VDD
-* They sit in triode at ss_cold, so CB is part of O1. Minimum width keeps O1 light.
-XMca DA VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
-XMcb O1 VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* They sit in triode at ss_cold, so CA is part of O1. Minimum width keeps O1 light.
+XMca O1 VDD CA VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMcb DB VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* first-stage mirror load, 11.8 um2 each, two fingers with a shared drain
-* Its mismatch sets most of the offset, and its gate area sets the mirror pole at DA. A longer load
-* lowers the referred mismatch but takes headroom that the pair lacks at ss_cold, where its drains sit
-* about 0.1 V above TAIL.
-XMla DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=4.2 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-XMlb O1 DA VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=4.2 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+* first-stage mirror load, 24 um2 each, its diode on the VREF side
+* The offset is the pair's mismatch plus 0.58 of the load's (gate shifts of 1 mV moved the DC trip by 1.0 and
+* 0.58 mV, tt); no other device moves it by more than 0.02 mV. At 2.8/4.2 the load spread the offset by about
+* 2 mV (1 sigma, 20 samples, tt); at twice the area, 1.6 mV. Its gate area sets the mirror pole at DB, and a
+* longer load takes headroom that the pair lacks at ss_cold, so W/L stays 0.67. One finger each, because the
+* kit's pfet_01v8 bins with 2 um fingers at l = 6 to 6.3 have a negative Vsat and stop the simulator.
+* XMlb is 5% wider than XMla, which lifts the offset toward the middle of its corners (3.5% lifted it by
+* about 0.7 mV over 20 samples at tt and at ss_cold).
+* The output O1 is on the tap's side, so a high tap pulls O1 low and stops the pump. Below its supply
+* floor (about 1.5 V at ss_cold) the stage has no gain and both drains fall to TAIL, so O1 low then
+* reads as "stop": the detector fails safe and the rail droops instead of running away. With the output
+* on the VREF side it failed the other way, and VPP ran to 5.34 V with VDD held at 1.50 V at ss_cold
+* (supply_low, design review H1).
+XMla DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlb O1 DB VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=6 ad=1.218 as=1.218 pd=8.98 ps=8.98
 
-* O1 clamp, a diode to VDD that carries the excess of the VREF side
+* O1 clamp, a diode to VDD that carries the excess of the tap side
 * It holds O1 within about a threshold of VDD, so XMlb never sees the whole supply, and O1 has little
-* way to go before XMsp lets X2 fall. XMsp mirrors the clamp with a gain of 8 by size, and more
+* way to go before XMsp lets X2 rise. XMsp mirrors the clamp with a gain of 8 by size, and more
 * because of its short channel, so the trip sits within about 1 mV of balance.
 XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* O1 ceiling, an NMOS diode from O1 into the mirror's diode node
+* While idle the mirror pulls O1 toward VDD, and the next trip must bring it back down to the clamp with
+* the pair's few tens of nA: from VDD that took 224 ns at tt and 282 ns at ss_cold (7 mV step, detector_block,
+* nominal). The diode holds O1 about a threshold above DB and conducts nothing at the trip, where O1 sits at
+* the clamp below DB; the current it takes while idle only lowers the mirror's output, so the loop is stable.
+* LVT for a lower ceiling: at ss_cold it cut the nominal decision from 157 to 130 ns against a standard
+* 0.42/1 device. At l = 0.15 it leaked at ff_hot and moved the offset's mean there by -1.9 mV (20 samples).
+* A gate shift of 1 mV moves the trip by less than 0.005 mV, so the model's lack of a mismatch term for
+* nfet_01v8_lvt hides nothing here.
+XMuc O1 O1 DB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference divider, 0.75% below VREF at REFL
-* The hysteresis is a ratio of res_xhigh_po, so it holds over temperature and process. Every segment is
-* the same l = 216 unit, 12 in parallel above REFL and 11 in series below, so the ratio is 1/133 and the
-* units match. With a short top segment (l = 18) the operating point at VPP 4.93 V, VDD 0 put REFL near
-* -10 kV in 2 of 60 mismatch samples at tt (op only, outside detector_block), because the voltage fit of
-* a short res_xhigh_po turns negative above about 7 V per um. The divider draws 56.7 nA from VREF at tt
-* (iref_na, detector_block); keep it under 100 nA, because VREF comes through 1 kohm.
-XRt1 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt2 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt3 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt4 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt5 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt6 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt7 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt8 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt9 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt10 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt11 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRt12 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb1 REFL RB1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb2 RB1 RB2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb3 RB2 RB3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb4 RB3 RB4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb5 RB4 RB5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb6 RB5 RB6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb7 RB6 RB7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb8 RB7 RB8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb9 RB8 RB9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb10 RB9 RB10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
-XRb11 RB10 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+* The hysteresis is a ratio of res_xhigh_po of one width, so it holds over temperature and process: three
+* l = 54 strips in parallel above REFL against one l = 2376 strip below it, 1/133 of VREF. The ratio rests on
+* length alone; the heads add 0.06% to a top strip and mismatch (0.6% on the top's 57 um2) moves the
+* hysteresis by about 0.05 mV, while the offset does not see REFL. A single l = 18 top strip put REFL near
+* -10 kV at the operating point at VPP 4.93 V, VDD 0, in 2 of 60 mismatch samples at tt (op only, outside
+* detector_block), because the voltage fit of a short res_xhigh_po turns negative above about 7 V per um;
+* three strips of l = 54 raise that solution's threshold threefold. Each strip is one model instance: the
+* res_xhigh_po model is a costly behavioural resistor, and 23 of them took about a fifth of the whole-circuit
+* simulation time. The divider draws 56.7 nA from VREF at tt (iref_na, detector_block); keep it under
+* 100 nA, because VREF comes through 1 kohm.
+XRt1 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=54
+XRt2 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=54
+XRt3 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=54
+XRb REFL VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2376
 
 * reference select, VREF while pumping and REFL while idle
 * No current flows through the selected switch, so its on-resistance leaves the rising trip alone.
@@ -92,12 +96,18 @@ XRb11 RB10 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
 XMsa REFI PENB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsb REFI PEN REFL VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage, the clamp's mirror against about 0.23 uA of sink, drawn only while pumping
-* X2 and O1 set the decision time at ss_cold. In a nominal step test at 7 mV outside detector_block,
-* each fF on X2 added about 7 ns and each fF on O1 about 4 ns, so the sink is folded to halve its drain
-* on X2 and XMsp stays narrow.
+* second stage, the clamp's mirror against about 0.12 uA of sink, drawn only while the pump is idle
+* X2 rises when the tap passes VREF. The rise is the clamp's current times the mirror gain, so it is the
+* fast edge and it ends a burst; the sink pulls X2 down when the tap falls back, and starts the next one.
+* The sink is half the 0.23 uA that it was while it flowed during bursts, because idle time is the larger
+* share of a cycle, and folded to halve its drain on X2. In a nominal step test at 7 mV outside
+* detector_block, each fF on X2 added about 7 ns and each fF on O1 about 4 ns, so XMsp stays narrow.
 XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
-XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=2 ad=0.9 as=1.8 pd=4.2 ps=8.4
+XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=2 ad=0.45 as=0.9 pd=2.7 ps=5.4
+
+* X2 inverted for the PEN gate, minimum devices, because their gates load X2
+XMxp X2B X2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMxn X2B X2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * bias-ready detect, a weak pull-up of ten long devices against 4 references
 XMr1 R1 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.252 pd=2.04 ps=2.04
@@ -117,10 +127,10 @@ XMrn RDYB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=4.8 as=4.8 pd=17.2 
 XMrip RDY RDYB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMrin RDY RDYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
-* PEN gate, minimum devices into a 5 fF input; XMgna is minimum too, because its gate loads X2
-XMgpa PENB X2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+* PEN gate, minimum devices into a 5 fF input: PEN high while X2 is low and the bias is ready
+XMgpa PENB X2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMgpb PENB RDY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
-XMgna PENB X2 GM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMgna PENB X2B GM VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMgnb GM RDY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMop PEN PENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
 XMon PEN PENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
@@ -134,11 +144,12 @@ CwNB NB VSS 5f
 CwTAIL TAIL VSS 1f
 CwCA CA VSS 1f
 CwCB CB VSS 1f
-CwDA DA VSS 1f
+CwDB DB VSS 1f
 CwO1 O1 VSS 1f
 CwREFI REFI VSS 2f
 CwREFL REFL VSS 1f
 CwX2 X2 VSS 1f
+CwX2B X2B VSS 1f
 CwRDYB RDYB VSS 1f
 CwRDY RDY VSS 1f
 CwPENB PENB VSS 3f

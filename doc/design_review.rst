@@ -413,6 +413,12 @@ named there, made on the circuits that carry each fix.
        to 3.66 mV at ff_hot (default draw); the slowest decision 153.6 ns at ss_cold (172.6 ns with seed 2). In a
        fourth draw (`--seed 1`) at tt the offset's mean less 3 sigma is -6.18 mV against -6, so that row does not
        hold for every draw. `make seeds` was not run to completion (pending list).
+       The offset's spread was traced after H1's fix: gate shifts moved the trip by 1.0 mV per mV of an input
+       device and 0.58 of a load device, so the 2.8/4.2 load and the pair give about 1.8 mV (1 sigma), and the
+       1.42 mV of the default draw was a low draw. With the 4/6 load of H1's fix, detector_block over the default
+       draw: offset mean and 3 sigma 0.55 -4.15 to 5.25 mV at tt, -0.65 -5.39 to 4.08 mV at ss_cold, 0.40
+       -4.14 to 4.94 mV at ff_hot (sigma 1.51 to 1.58 mV); hysteresis 7.10 to 7.73 mV; slowest decision 167.3 ns
+       at ss_cold. The rows hold by 0.6 mV on this draw, which is not enough to hold on every draw.
    * - E2
      - The latch was unbalanced: at ss, -20 C, 1.62 V with low R and C the extracted core rose in 19.0 ns and fell
        in 7.3 ns, and one of 20 mismatch samples rose in 20.3 ns.
@@ -436,10 +442,14 @@ named there, made on the circuits that carry each fix.
    * - E4
      - CI took 195 core-minutes, the most that a 2-core machine finishes inside CI's limit.
      - serious
-     - Regulation, power split and test-code benches start settled, regulation runs stop at 60 us once three
-       PENS falls have come, lsdelay is a short deck beside the refresh sweep, the sweep settles in 8 us, and
-       the whole-circuit transients use KLU where it was faster.
-     - README, table of core-minutes by bench from the CI run.
+     - Regulation, power split and test-code benches start settled, lsdelay is a short deck beside the refresh
+       sweep, the sweep settles in 8 us, and the whole-circuit transients use KLU where it was faster. That build's
+       CI took 623 core-minutes, because 45 res_xhigh_po instances (the detector's and lockout's dividers) took
+       44% of every whole-circuit time step. Runs of units in series are now one device each (13 instances), the
+       hold bench and the refresh sweep take steps of at most 100 and 20 ns instead of 10 and 2 ns, regulation
+       runs stop once five PENS falls have come (30 us with 1 uA, 90 us with no load at tt), and the system
+       bench's edges start at 150 us.
+     - README, table of core-minutes by bench from a sign-off run; design notes, "Cost of CI".
    * - E5
      - The layout script had grown into a band placer and channel router with automatic track assignment.
      - minor
@@ -516,11 +526,14 @@ and `signoff sim` runs on a scratch copy.
        lockout engages at 1.47 to 1.51 V there. With the supply held at 1.50 V at ss_cold VPP passed 5.5 V after
        30 us and reached 6.54 V at 150 us.
      - fatal
-     - Open. A detector with an LVT mirror and thin-oxide cascodes in an isolated p-well decided down to 1.40 V in
-       a scratch deck, but that candidate, with thick-oxide reference switches, failed the detector rows and was
-       withdrawn. The faster second stage of E1 moved the runaway later.
-     - Own row supply_low_band (1.50 and 1.52 V, settled rail): 5.341 V at ss_cold, 1.50 V, still rising at the
-       end of the 50 us run; 5.091 V at 1.52 V. On the pending list.
+     - The detector fails safe: its first-stage output is on the tap's side, so a stage without headroom reads
+       as "stop", and an LVT diode holds the idle output about half a volt below VDD so that the stop decision
+       stays fast. LVT first stages that kept deciding down to 1.2 V spread the offset by 2.3 to 2.8 mV and
+       were not kept (design notes, "Supply floor of the first stage").
+     - Own row supply_low_band (1.50 and 1.52 V, settled rail): 5.341 V at ss_cold, 1.50 V, still rising, on the
+       former detector; 5.001 V with the fail-safe detector (signoff sim, ss_cold, 1.50 V). At ss_cold with the
+       tap below VREF PEN stays low at 0.7, 1.0, 1.3 and 1.45 V (operating points), and detector_block gives no
+       decision at 1.50 V and a trip 14 mV low at 1.55 V.
    * - H2
      - With VREF absent the lockout does not lock at tt and ff_hot, because its tail and sink are biased from VREF.
        The detector then holds PEN low (REFI at 0 V), so VPP stayed at 0.72 V in the reviewer's run.

@@ -138,23 +138,29 @@ overstressed the pump, and the latch was slow on one edge. This section gives th
 The hysteresis was a fraction of the subthreshold tail steered into one side of the input pair, so it followed
 n kT/q and spread from 5.5 mV at ss_cold to 8.8 mV at ff_hot. The comparator now compares the tap with VREF while
 the pump runs and with a tap 0.75% below VREF while it is idle. That lower tap comes from a res_xhigh_po divider on
-VREF (12 equal segments in parallel over 11 in series, so no short segment can fall into the resistor model's
-false high-voltage state), and two PMOS switches driven by PEN and its complement select the reference input. The hysteresis is then a
+VREF (three l = 54 strips in parallel over one l = 2376 strip, of one width, so the ratio rests on length),
+and two PMOS switches driven by PEN and its complement select the reference input. The hysteresis is then a
 ratio of like resistors, about 7.5 mV at the tap at every corner. The selected switch carries no current, so its
 on-resistance does not move the rising trip. The divider draws about 60 nA from VREF, which is fed through 1 kohm
 in every bench. The input pair and mirror load are enlarged so that the offset's 3 sigma stays within 6 mV at the
 tap, and every mirror of the tail reference is 8 um long, which narrows the spread of the decision time at ss_cold.
 
+The first stage's output is on the tap's side of the mirror, so a high tap pulls it low and stops the pump. Below
+its supply floor (between 1.50 and 1.55 V at ss_cold) the stage has no gain and both drains fall to the tail, which
+then reads as "stop": the detector fails safe, and the rail droops rather than running away. An LVT NMOS diode from
+the output to the mirror's diode node holds the idle output about half a volt below VDD, so the stop decision does
+not wait for the output to fall from VDD.
+
 ### Supply lockout
 
-Below about 1.6 V the comparator stops deciding while the pump still runs, and below the supply range an
-unchecked pump takes VPP past 5.5 V. A lockout block (`lockout`) compares a res_xhigh_po divider of VDD with VREF.
+Below about 1.6 V the first detector stopped deciding while the pump still ran, and below the supply range an
+unchecked pump takes VPP past 5.5 V; the lockout keeps the pump parked there whatever the detector does. A lockout block (`lockout`) compares a res_xhigh_po divider of VDD with VREF.
 It releases the pump on a rising supply near 1.55 V and locks it again near 1.50 V, and while it is locked it
 holds clkgen's enable low, so both phases park. Its tail is biased from VREF, so the VREF side wins wherever the
 divider is low, and its output stage reads a half-decided state as locked. Below about 1.0 V the pump cannot
 reach 5.25 V even when running. The lockout draws 0.135 uA from VDD at tt (0.076 uA at ss_cold, 0.22 uA at
-ff_hot, lockout_block bench) and nothing from VREF but gate current. The lockout must engage above the lowest
-supply at which the detector still decides, so the detector's first stage is given headroom down to 1.40 V.
+ff_hot, lockout_block bench) and nothing from VREF but gate current. Between the lockout's engage point and the
+detector's supply floor the detector stops the pump by itself, since it fails safe.
 
 | port | direction | function |
 |---|---|---|
@@ -172,9 +178,10 @@ plate edge. Both edges are within 20% of each other.
 
 ### Benches in regulation
 
-Benches in regulation (regulation, power split, test code, supply low) start with the reservoir at 5.0 V, the
-pump's stage inputs a quarter of the rise apart and each flying node on its stage input. A regulation run stops
-at 60 us once three PENS falls have come and runs on to 120 us otherwise, and it fails below three, so its
-window holds at least one whole regulation cycle after the second burst. The delay and
+Benches in regulation (regulation, power split, test code, supply low) start with the reservoir at 4.96 V, below
+the detector's falling trip, the pump's stage inputs a quarter of the rise apart and each flying node on its stage
+input. A regulation run stops at the first of 30, 60 or 90 us by which five PENS falls have come, so that its
+window holds three regulation cycles after the second burst, runs on to 120 us otherwise, and fails below three
+falls. The delay and
 energy of the level shifter come from a short deck, and the 100-edge sweep through the refresh pulse has a deck
 of its own.

@@ -124,11 +124,17 @@ that neither carries current.
 
 **False operating point in the reference divider.** A short res_xhigh_po top segment (l = 18 um) turned negative in
 the kit's voltage fit, and the operating point of the step test converged to REFL near -10 kV in 2 of 60 samples at
-tt, so PEN never moved (detector_block, tt sample 1). The divider is 23 equal segments of l = 216 um, 12 in parallel
-over 11 in series, and 0 of 60 samples failed.
+tt, so PEN never moved (detector_block, tt sample 1). The divider was then 23 equal segments of l = 216 um, 12
+in parallel over 11 in series, and 0 of 60 samples failed. It is now three l = 54 strips over one l = 2376 strip,
+and in a whole-circuit operating point at VDD 0 and VPP 4.93 V REFL sat at 0.9989 V in each of 60 samples at tt
+(scratch deck outside the benches).
 
 **Cost of many xhigh poly units.** Each res_xhigh_po is a nonlinear behavioural resistor. A divider of 37 units took
 a detector_block run from 24 to about 150 s at ss_cold; 23 long units cost about 8 s more than the old circuit.
+In the whole circuit the 23 units of the detector and the 16 of the lockout took 44% of a regulation run's time
+(20 us at tt: 42.2 s, and 23.8 s with plain resistors in their place, the same 12,800 Newton iterations). Units in
+series are now one device of their length, and the detector's top is three strips, so the whole circuit has 13
+such instances instead of 45, and the same 20 us took 28.1 s (with a draft of the detector's first stage).
 
 **Decision time set by X2 and O1.** In a step test at 7 mV outside the bench, each fF on X2 cost about 7 ns at
 ss_cold, each fF on O1 about 4 ns and each fF on DA 0.4 ns. A larger input pair (16 x 4 um) slowed the decision to
@@ -147,13 +153,26 @@ TAIL made it worse (+18 mV).
 where it would hide the offset. An LVT load spread the offset more (sigma 2.4 mV) and added -2.4 mV of systematic
 offset.
 
-**Supply floor of the first stage.** Below about 1.52 V at ss_cold PEN never falls, because DA, CA, CB and O1
-collapse together and O1 low reads as "pump" (design review, H1). An LVT mirror with LVT cascodes in an isolated
-p-well decided down to 1.40 V in a scratch deck, with the trip moving down (toward stop) below 1.45 V, where the
-thick-oxide second stage becomes the limit. With thick-oxide reference switches added for the VREF-absent stress,
-the same candidate gave 15 to 23 mV of hysteresis over 20 samples at tt and no decision in 16 of 20 samples at
-ss_cold, and it was withdrawn. A diode_pw2dn from TAIL to VDD in that candidate made every transient crawl at 1 ns
-steps until the time-out. The case is open.
+**Supply floor of the first stage.** Below about 1.52 V at ss_cold PEN never fell, because DA, CA, CB and O1
+collapsed together and O1 low read as "pump" (design review, H1); with the supply held at 1.50 V VPP ran to
+5.34 V. Three ways out were tried. An LVT mirror with LVT cascodes in an isolated p-well, and later an LVT load,
+LVT clamp and LVT second-stage PMOS with no cascodes, decided down to 1.2 V, but the LVT PMOS match about half as
+well as the standard ones (two 2.8/4.2 diodes at 0.2 uA: 4.7 mV against 2.5 mV of spread, 30 samples at tt),
+so the offset spread by 2.3 to 2.8 mV (1 sigma, 20 samples each at tt, ss_cold and ff_hot); with a wider LVT
+second-stage PMOS its leakage at ff_hot held X2 high until the tap was 6.8 mV above VREF. A source resistor of
+400 kohm under each LVT load cut the spread only to 1.9 mV. The detector that stands keeps the standard devices
+and moves the first stage's output to the tap's side, so a stage without headroom reads as "stop": at ss_cold
+PEN stays low with VDD at 0.7, 1.0, 1.3 and 1.45 V and the tap below VREF (operating points), and supply_low
+holds VPP at 5.00 V with the supply at 1.50 V. The move put the slow edge, O1 falling from VDD to the clamp, on
+the decision that ends a burst (224 ns at tt), so an LVT NMOS diode from O1 to the mirror's diode node now holds
+O1 about half a volt below VDD while idle (130 ns at ss_cold, nominal).
+
+**Offset spread and the default draw.** Gate shifts put into each device in turn moved the DC trip by 1.0 mV per
+mV for each input device and 0.58 for each load device, and by at most 0.02 mV for every other device. With the
+measured spreads of the pair (1.0 mV) and of the 2.8/4.2 load (2.5 mV) that is about 1.8 mV of offset (1 sigma),
+and 20 samples of the moved detector gave 1.9 to 2.0 mV. The default draw of 20 samples had given the former
+detector 1.42 mV, so its 3-sigma rows held on that draw and missed on another (see the next note). The load is
+now 4/6, twice the area at the same W/L, which brings the spread to about 1.5 to 1.6 mV.
 
 **Seed numbering.** `signoff sim --seed 1` draws samples 10001 to 10020, not the default draw 1 to 20 of CI, so a
 draw with seed 1 is a fourth draw. In it the offset's mean less 3 sigma was -6.18 mV at tt against -6 mV.
@@ -251,8 +270,18 @@ microsecond.
 
 **Regulation window with a settled start.** Started settled at 5.0 V, a mismatch sample whose rising trip sits
 below 5.0 V first droops to its falling trip, which took up to 35 us with no load (regulation bench, 20 samples at
-tt), so a fixed 80 us run could end with only three PENS falls. The run stops at 60 us once three falls have come
-and goes on to 120 us otherwise.
+tt), so a fixed 80 us run could end with only three PENS falls. A run that stopped at 60 us once three falls had
+come still ran to 120 us at tt with no load (second fall at 50.5 us, cycle 20.5 us). The rail now starts at
+4.96 V, below the falling trip, and the run stops at the first of 30, 60 or 90 us by which five falls have come,
+so the window holds three cycles: 30 us with 1 uA and 90 us with no load at tt, where VPP's highest and lowest
+moved by 1.5 and 1.2 mV at most against the 60 and 120 us runs.
+
+**Cost of CI.** `.ci/run` on the build before these notes took 623 core-minutes (37,399 s of user CPU) and failed
+its sign-off. Besides the xhigh poly units above, three benches took far more time steps than their signals need:
+the hold bench ran 601 us at the 10 ns steps that a bare 10n print step implies (89 s at tt; 9 s at 100 ns steps,
+every figure within 0.1%), the refresh sweep ran 110 us at 2 ns steps (108 s; 47 s at 20 ns, every one of the
+100 delays within 0.06 ns), and the zero-load regulation runs went to 120 us. The system bench's edges now start
+at 150 us instead of 210 us, 60 us after the slowest corner's start-up.
 
 ## Supply lockout
 

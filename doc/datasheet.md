@@ -49,9 +49,9 @@ crossings), so the substrate PNP of the PMOS drains
 takes less than 0.01% of the pumped charge (pump_pnp).
 
 A supply lockout compares a divider of VDD with VREF and holds clkgen's enable low until VDD has risen past about
-1.55 V. It parks the pump again when VDD falls below about 1.49 V, because below about 1.5 V the detector's
-comparator no longer stops the pump. Between the lockout's engage point and that floor, at ss_cold, the pump is
-not held (see "What was not run" and the pending list).
+1.55 V, and parks the pump again when VDD falls below about 1.49 V. The detector fails safe below its own supply
+floor (between 1.50 and 1.55 V at ss_cold): its first stage then reads as "stop", so the rail droops rather than
+rising whether or not the lockout has engaged.
 
 After power-up the detector holds PEN low until its bias-ready flag rises, so VPP leaves its parked level about
 4 us after enable at tt and 7 us at ss_cold, as the start-up plot shows (system bench, runs of `make plots`), and
@@ -86,8 +86,7 @@ the code and the counter.
 
 VREF loads its source with the detector's reference divider. From 100 kohm of source the rising trip falls by 25
 to 31 mV at VPP (design review, H4). The lockout's tail is biased from VREF, so with VREF absent it does not hold
-the pump parked; the detector then holds PEN low, but VREF must be up before VDD enters the band where the
-detector stops deciding.
+the pump parked; the detector then holds PEN low, but VREF must be up before VDD passes 1.4 V.
 
 The input rate is limited by the floor rail, which must recover after each flip. The lsdelay bench runs 100 edges
 1 us apart and the floor bench eight edges 4 us apart; faster sequences were not simulated.
@@ -266,9 +265,9 @@ picture from `make layout-png`.
 - Temperatures and supplies between the corners and crossings, and aging.
 - The test code on the transistors at loads other than 0.5 and 1 uA.
 - The supply held between the lockout's engage point and the detector's supply floor is run at 1.50 and 1.52 V
-  only, without mismatch; at ss_cold and 1.50 V VPP reaches 5.34 V in 50 us and is still rising (row
-  supply_low_band, on the pending list). The supply-low cases were not run over mismatch, and a supply dip and
-  return was not run.
+  only (row supply_low_band). The supply-low cases were not run over mismatch, and a supply dip and return was
+  not run.
+- The detector's offset over draws of mismatch samples other than CI's (pending list).
 - The whole circuit with VREF absent or late.
 
 ## Every row

@@ -30,18 +30,18 @@ Xdut vdd 0 clk en in vref vpp out pens olaboost
 set num_threads=1
 save v(vpp) v(pens) v(vdd) i(VDD) i(Vload)
 
-* Run until five PENS falls have come, so that the window from the second fall holds three whole
-* regulation cycles: look at 30, 60 and 90 us, and else run on to 120 us, where three falls still do.
-* With 1 uA the cycle is about 4.5 us and the run ends at 30 us; with no load it is about 20 us (tt),
-* and the run ends at 90 us.
-stop when time > 30u
+* Run at least 60 us, and until five PENS falls have come, so that the window from the second fall holds
+* three whole regulation cycles: look at 60 and 90 us, and else run on to 120 us, where three falls still
+* do. A burst can take two or three half cycles as PEN's rise drifts against the clock, and a 30 us run
+* with 1 uA at tt saw only two-half-cycle bursts and read VPP's highest 15 mV low.
+stop when time > 60u
 tran 10n 120u 0 50n
 delete all
 let vddv = vecmax(v(vdd))
 let half = vddv / 2
 let need = 5
 let falls = 0
-let look = 60e-6
+let look = 90e-6
 while look lt 100e-6
   let low = v(pens) lt $&half
   let points = length(low)

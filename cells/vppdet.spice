@@ -47,7 +47,7 @@ XMcb DB VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 p
 * 2 mV (1 sigma, 20 samples, tt); at twice the area, 1.6 mV. Its gate area sets the mirror pole at DB, and a
 * longer load takes headroom that the pair lacks at ss_cold, so W/L stays 0.67. One finger each, because the
 * kit's pfet_01v8 bins with 2 um fingers at l = 6 to 6.3 have a negative Vsat and stop the simulator.
-* XMlb is 5% wider than XMla, which lifts the offset toward the middle of its corners (3.5% lifted it by
+* XMlb is 6.5% wider than XMla, which lifts the offset toward the middle of its corners (3.5% lifted it by
 * about 0.7 mV over 20 samples at tt and at ss_cold).
 * The output O1 is on the tap's side, so a high tap pulls O1 low and stops the pump. Below its supply
 * floor (about 1.5 V at ss_cold) the stage has no gain and both drains fall to TAIL, so O1 low then
@@ -55,7 +55,7 @@ XMcb DB VDD CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 p
 * on the VREF side it failed the other way, and VPP ran to 5.34 V with VDD held at 1.50 V at ss_cold
 * (supply_low, design review H1).
 XMla DB DB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlb O1 DB VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=6 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XMlb O1 DB VDD VDD sky130_fd_pr__pfet_01v8 w=4.26 l=6 ad=1.2354 as=1.2354 pd=9.1 ps=9.1
 
 * O1 clamp, a diode to VDD that carries the excess of the tap side
 * It holds O1 within about a threshold of VDD, so XMlb never sees the whole supply, and O1 has little
@@ -65,12 +65,13 @@ XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2
 * O1 ceiling, an NMOS diode from O1 into the mirror's diode node
 * While idle the mirror pulls O1 toward VDD, and the next trip must bring it back down to the clamp with
 * the pair's few tens of nA: from VDD that took 224 ns at tt and 282 ns at ss_cold (7 mV step, detector_block,
-* nominal). The diode holds O1 about a threshold above DB and conducts nothing at the trip, where O1 sits at
-* the clamp below DB; the current it takes while idle only lowers the mirror's output, so the loop is stable.
+* nominal). The diode holds O1 about a threshold above DB and conducts little at the trip, where O1 sits at
+* the clamp below DB: 0.6 to 1.9 nA at ff_hot, which moves the offset there by -0.45 mV. The current it takes
+* while idle only lowers the mirror's output, and the loop gain through it is below one.
 * LVT for a lower ceiling: at ss_cold it cut the nominal decision from 157 to 130 ns against a standard
 * 0.42/1 device. At l = 0.15 it leaked at ff_hot and moved the offset's mean there by -1.9 mV (20 samples).
-* A gate shift of 1 mV moves the trip by less than 0.005 mV, so the model's lack of a mismatch term for
-* nfet_01v8_lvt hides nothing here.
+* At tt a gate shift of 1 mV moves the trip by less than 0.005 mV; at ff_hot a 50 mV lower threshold moved
+* it by -0.38 mV. The kit's model gives nfet_01v8_lvt no mismatch term, so that spread is not in the samples.
 XMuc O1 O1 DB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference divider, 0.75% below VREF at REFL
@@ -96,14 +97,15 @@ XRb REFL VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2376
 XMsa REFI PENB VREF VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsb REFI PEN REFL VREF sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage, the clamp's mirror against about 0.12 uA of sink, drawn only while the pump is idle
+* second stage, the clamp's mirror against about 0.06 uA of sink, drawn only while the pump is idle
 * X2 rises when the tap passes VREF. The rise is the clamp's current times the mirror gain, so it is the
 * fast edge and it ends a burst; the sink pulls X2 down when the tap falls back, and starts the next one.
-* The sink is half the 0.23 uA that it was while it flowed during bursts, because idle time is the larger
-* share of a cycle, and folded to halve its drain on X2. In a nominal step test at 7 mV outside
-* detector_block, each fF on X2 added about 7 ns and each fF on O1 about 4 ns, so XMsp stays narrow.
+* The sink is a quarter of the 0.23 uA that it was while it flowed during bursts, because idle time is
+* about 78% of a cycle with 1 uA: at half, the detector drew 0.603 uA at tt (power_split). In a nominal
+* step test at 7 mV outside detector_block, each fF on X2 added about 7 ns and each fF on O1 about 4 ns,
+* so XMsp stays narrow.
 XMsp X2 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.504 as=0.504 pd=2.88 ps=2.88
-XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=2 nf=2 ad=0.45 as=0.9 pd=2.7 ps=5.4
+XMsn X2 NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=2 ad=0.45 as=0.45 pd=2.7 ps=2.7
 
 * X2 inverted for the PEN gate, minimum devices, because their gates load X2
 XMxp X2B X2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04

@@ -446,9 +446,8 @@ named there, made on the circuits that carry each fix.
        sweep, the sweep settles in 8 us, and the whole-circuit transients use KLU where it was faster. That build's
        CI took 623 core-minutes, because 45 res_xhigh_po instances (the detector's and lockout's dividers) took
        44% of every whole-circuit time step. Runs of units in series are now one device each (13 instances), the
-       hold bench and the refresh sweep take steps of at most 100 and 20 ns instead of 10 and 2 ns, regulation
-       runs stop once five PENS falls have come (30 us with 1 uA, 90 us with no load at tt), and the system
-       bench's edges start at 150 us.
+       hold bench and the refresh sweep take steps of at most 100 and 20 ns instead of 10 and 2 ns, and the
+       system bench's edges start at 150 us (see J2 and J4 for the regulation window and the start-up).
      - README, table of core-minutes by bench from a sign-off run; design notes, "Cost of CI".
    * - E5
      - The layout script had grown into a band placer and channel router with automatic track assignment.
@@ -565,3 +564,64 @@ the switches' gate and well voltages with VREF present, PEN before the bias is r
 1.62 V over 40 samples (at most 1.5783 V), the lockout parked on slow and fast ramps (at most 0.103 V), EN toggled
 while locked, the matched dummy and the pulse-ending NOR, and the steady state of the regulation window with a trip
 50 mV low.
+
+Review of the fail-safe detector and the cheaper benches
+--------------------------------------------------------
+
+The detector with its first-stage output on the tap's side, the lockout's merged divider and the shortened
+benches were given, with the specification and the plan, to a reviewer who had no part in them. It worked by
+hand and with its own ngspice decks at the kit's tt, ss and ff models with nominal R and C, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - J1
+     - The detector drew 0.603 uA at tt with 1 uA of load against its own 0.6 uA row. The second stage's sink
+       (0.117 uA) flowed while the pump was idle, about 78% of a 4.5 us cycle, where the former 0.23 uA sink
+       flowed only in the bursts.
+     - serious
+     - The sink is a quarter of the former one (about 0.06 uA), and XMlb's trim is 6.5% to keep the offset
+       centred.
+     - Reviewer's power_split at tt: 0.6031 uA. After the fix: see the README's sign-off run (detector_supply).
+   * - J2
+     - A regulation run that stopped at 30 us with 1 uA at tt saw only bursts of two half cycles and read VPP's
+       highest as 5.0124 V; from 38 us on, PEN rose just after a clock edge, every burst took three half cycles
+       and VPP reached 5.0275 V.
+     - serious
+     - Every regulation run lasts at least 60 us, and runs until five PENS falls have come (90 or 120 us).
+     - Reviewer's regulation run to 70 us at tt, 1 uA. At ss_cold and ff_hot the short window agreed with longer
+       runs within 2 mV.
+   * - J3
+     - The specification starts benches in regulation with the reservoir at 5.0 V; the rail started at 4.96 V, and
+       a mismatch sample's falling trip can lie below that anyway.
+     - minor
+     - The reservoir starts at 5.0 V again.
+     - By hand.
+   * - J4
+     - With the edges at 150 us, a start-up between 150 and 200 us left the output-match figure at 0 with nothing
+       judged, and one past 185 us ended after the run.
+     - minor
+     - The system bench stops with an error when VPP reaches 4.75 V after the first edge, so it holds start-up to
+       148 us, tighter than the 200 us row; start-up is 90 us at ss_cold.
+     - By hand, from the deck.
+   * - J5
+     - The O1 ceiling diode conducts 0.6 to 1.9 nA at the trip at ff_hot, which moves the offset by -0.45 mV
+       there, and the kit gives nfet_01v8_lvt no mismatch term, so its threshold spread is not in the samples.
+       A 50 mV lower threshold moved the offset by -0.38 mV and 100 mV by -4.0 mV.
+     - minor
+     - The cell's comment states both; the offset rows hold by about 0.5 mV on CI's draw (pending list).
+     - Reviewer's slow ramp at ff, 85 C, 1.98 and 1.62 V.
+
+Checked by the reviewer and not faults: PEN stayed below 49 nV with the tap 30 mV above VREF while VDD fell from
+1.8 to 0.9 V at tt, ss, ff, sf and fs, cold and hot; at ss_cold the offset was +0.69 mV at 1.80 V, -0.80 mV at
+1.62 V, -18.1 mV at 1.55 V (trip low, so the rail droops) and no decision at 1.50 V; PEN peaked at 0.27 V at
+power-up with VPP already at 5.1 V and at 0.12 V with VREF 20 us late; the loop through the ceiling diode has a
+gain below one; the start decision through the halved sink took 211.8 ns at ss_cold (about 2 mV more droop
+with 1 uA; the sink has since been quartered); the lockout's divider runs as one device each spread as their units do. Not checked by the reviewer:
+mismatch of the changed stage, the kit's R and C corners, and the hold and refresh-sweep steps away from tt.

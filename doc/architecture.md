@@ -178,10 +178,10 @@ plate edge. Both edges are within 20% of each other.
 
 ### Benches in regulation
 
-Benches in regulation (regulation, power split, test code, supply low) start with the reservoir at 4.96 V, below
-the detector's falling trip, the pump's stage inputs a quarter of the rise apart and each flying node on its stage
-input. A regulation run stops at the first of 30, 60 or 90 us by which five PENS falls have come, so that its
-window holds three regulation cycles after the second burst, runs on to 120 us otherwise, and fails below three
-falls. The delay and
+Benches in regulation (regulation, test code, supply low) start with the reservoir at 5.0 V, the pump's stage
+inputs a quarter of the rise apart and each flying node on its stage input. A regulation run lasts at least 60 us
+and stops at 60 or 90 us once five PENS falls have come, so that its window holds three regulation cycles after
+the second burst; it runs on to 120 us otherwise and fails below three falls. The system bench's edges start at
+150 us, and it stops with an error if VPP comes up later than that. The delay and
 energy of the level shifter come from a short deck, and the 100-edge sweep through the refresh pulse has a deck
 of its own.

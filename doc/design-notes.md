@@ -271,10 +271,11 @@ microsecond.
 **Regulation window with a settled start.** Started settled at 5.0 V, a mismatch sample whose rising trip sits
 below 5.0 V first droops to its falling trip, which took up to 35 us with no load (regulation bench, 20 samples at
 tt), so a fixed 80 us run could end with only three PENS falls. A run that stopped at 60 us once three falls had
-come still ran to 120 us at tt with no load (second fall at 50.5 us, cycle 20.5 us). The rail now starts at
-4.96 V, below the falling trip, and the run stops at the first of 30, 60 or 90 us by which five falls have come,
-so the window holds three cycles: 30 us with 1 uA and 90 us with no load at tt, where VPP's highest and lowest
-moved by 1.5 and 1.2 mV at most against the 60 and 120 us runs.
+come still ran to 120 us at tt with no load (second fall at 50.5 us, cycle 20.5 us). A start at 4.96 V with a
+stop at 30 us once five falls had come was tried and withdrawn: the specification starts the reservoir at
+5.0 V, and with 1 uA the 30 us window held only bursts of two half cycles, while from 38 us on every burst took
+three and VPP's highest rose by 15 mV (design review, J2). Every run now lasts at least 60 us and runs until five
+falls have come, so its window holds three cycles.
 
 **Cost of CI.** `.ci/run` on the build before these notes took 623 core-minutes (37,399 s of user CPU) and failed
 its sign-off. Besides the xhigh poly units above, three benches took far more time steps than their signals need:

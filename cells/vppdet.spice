@@ -75,19 +75,28 @@ XMk O1 O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2
 XMuc O1 O1 DB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference divider, 0.75% below VREF at REFL
-* The hysteresis is a ratio of res_xhigh_po of one width, so it holds over temperature and process: three
-* l = 54 strips in parallel above REFL against one l = 2376 strip below it, 1/133 of VREF. The ratio rests on
-* length alone; the heads add 0.06% to a top strip and mismatch (0.6% on the top's 57 um2) moves the
-* hysteresis by about 0.05 mV, while the offset does not see REFL. A single l = 18 top strip put REFL near
-* -10 kV at the operating point at VPP 4.93 V, VDD 0, in 2 of 60 mismatch samples at tt (op only, outside
-* detector_block), because the voltage fit of a short res_xhigh_po turns negative above about 7 V per um;
-* three strips of l = 54 raise that solution's threshold threefold. Each strip is one model instance: the
-* res_xhigh_po model is a costly behavioural resistor, and 23 of them took about a fifth of the whole-circuit
-* simulation time. The divider draws 56.7 nA from VREF at tt (iref_na, detector_block); keep it under
-* 100 nA, because VREF comes through 1 kohm.
-XRt1 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=54
-XRt2 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=54
-XRt3 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=54
+* The hysteresis is a ratio of res_xhigh_po of one width, so it holds over temperature and process: twelve
+* l = 216 units in parallel above REFL against eleven in series below it, 1/133 of VREF. Short top strips fall
+* into the model's false state: the voltage fit of a res_xhigh_po turns negative above about 7 V per um, and
+* at a PEN edge REFL jumped to -12 kV with three l = 54 strips (detector_block, ff_hot sample 9) and near
+* -10 kV with one l = 18 strip (operating point at VDD 0, 2 of 60 samples at tt). The eleven series units are
+* written as one device of their total length, l = 2376: its body and mismatch scale with length as the
+* units' do, the volts per um in that false state are the same, the twenty heads between units would add
+* 0.02%, and one model instance in place of eleven takes a share of the whole-circuit simulation time off
+* (the res_xhigh_po model is a costly behavioural resistor). The divider draws 56.7 nA from VREF at tt
+* (iref_na, detector_block); keep it under 100 nA, because VREF comes through 1 kohm.
+XRt1 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt2 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt3 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt4 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt5 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt6 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt7 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt8 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt9 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt10 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt11 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
+XRt12 VREF REFL VSS sky130_fd_pr__res_xhigh_po_0p35 l=216
 XRb REFL VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2376
 
 * reference select, VREF while pumping and REFL while idle

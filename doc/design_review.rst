@@ -415,10 +415,11 @@ named there, made on the circuits that carry each fix.
        hold for every draw. `make seeds` was not run to completion (pending list).
        The offset's spread was traced after H1's fix: gate shifts moved the trip by 1.0 mV per mV of an input
        device and 0.58 of a load device, so the 2.8/4.2 load and the pair give about 1.8 mV (1 sigma), and the
-       1.42 mV of the default draw was a low draw. With the 4/6 load of H1's fix, detector_block over the default
-       draw: offset mean and 3 sigma 0.55 -4.15 to 5.25 mV at tt, -0.65 -5.39 to 4.08 mV at ss_cold, 0.40
-       -4.14 to 4.94 mV at ff_hot (sigma 1.51 to 1.58 mV); hysteresis 7.10 to 7.73 mV; slowest decision 167.3 ns
-       at ss_cold. The rows hold by 0.6 mV on this draw, which is not enough to hold on every draw.
+       1.42 mV of the default draw was a low draw. With the 4/6 load of H1's fix and the sink of J1,
+       detector_block over the default draw (signoff sim, 20 samples at each corner): offset mean less and plus
+       3 sigma -4.24 to 5.34 mV at tt, -5.63 to 4.21 mV at ss_cold and -5.73 to 4.96 mV at ff_hot (sigma 1.60
+       to 1.78 mV); hysteresis 7.21 to 7.63 mV; slowest decision 147.6 ns at ss_cold. The rows hold by 0.27 mV
+       on this draw, which is not enough to hold on every draw.
    * - E2
      - The latch was unbalanced: at ss, -20 C, 1.62 V with low R and C the extracted core rose in 19.0 ns and fell
        in 7.3 ns, and one of 20 mismatch samples rose in 20.3 ns.
@@ -445,7 +446,7 @@ named there, made on the circuits that carry each fix.
      - Regulation, power split and test-code benches start settled, lsdelay is a short deck beside the refresh
        sweep, the sweep settles in 8 us, and the whole-circuit transients use KLU where it was faster. That build's
        CI took 623 core-minutes, because 45 res_xhigh_po instances (the detector's and lockout's dividers) took
-       44% of every whole-circuit time step. Runs of units in series are now one device each (13 instances), the
+       44% of every whole-circuit time step. Runs of units in series are now one device each (22 instances), the
        hold bench and the refresh sweep take steps of at most 100 and 20 ns instead of 10 and 2 ns, and the
        system bench's edges start at 150 us (see J2 and J4 for the regulation window and the start-up).
      - README, table of core-minutes by bench from a sign-off run; design notes, "Cost of CI".

@@ -138,7 +138,7 @@ overstressed the pump, and the latch was slow on one edge. This section gives th
 The hysteresis was a fraction of the subthreshold tail steered into one side of the input pair, so it followed
 n kT/q and spread from 5.5 mV at ss_cold to 8.8 mV at ff_hot. The comparator now compares the tap with VREF while
 the pump runs and with a tap 0.75% below VREF while it is idle. That lower tap comes from a res_xhigh_po divider on
-VREF (three l = 54 strips in parallel over one l = 2376 strip, of one width, so the ratio rests on length),
+VREF (twelve l = 216 units in parallel over one l = 2376 strip, of one width, so the ratio rests on length),
 and two PMOS switches driven by PEN and its complement select the reference input. The hysteresis is then a
 ratio of like resistors, about 7.5 mV at the tap at every corner. The selected switch carries no current, so its
 on-resistance does not move the rising trip. The divider draws about 60 nA from VREF, which is fed through 1 kohm

@@ -125,16 +125,21 @@ that neither carries current.
 **False operating point in the reference divider.** A short res_xhigh_po top segment (l = 18 um) turned negative in
 the kit's voltage fit, and the operating point of the step test converged to REFL near -10 kV in 2 of 60 samples at
 tt, so PEN never moved (detector_block, tt sample 1). The divider was then 23 equal segments of l = 216 um, 12
-in parallel over 11 in series, and 0 of 60 samples failed. It is now three l = 54 strips over one l = 2376 strip,
-and in a whole-circuit operating point at VDD 0 and VPP 4.93 V REFL sat at 0.9989 V in each of 60 samples at tt
-(scratch deck outside the benches).
+in parallel over 11 in series, and 0 of 60 samples failed. Three l = 54 strips over one l = 2376 strip passed a
+whole-circuit operating point at VDD 0 and VPP 4.93 V in 60 samples at tt (scratch deck with the plain ngspice
+front end), but in sign-off's runs, which read the netlist in ngspice's HSPICE-compatible mode, REFL jumped to
+-12 kV at the first PEN edge in one sample at ff_hot, and PEN never rose again (`.ci/run`, detector_block,
+ff_hot sample 9). The top is back to twelve l = 216 units; the bottom stays one l = 2376 device, whose volts per
+um in that state equal those of eleven units in series. Scratch reruns of a sign-off deck must use sign-off's
+`.spiceinit` (`set ngbehavior=hsa`), or they give other figures.
 
 **Cost of many xhigh poly units.** Each res_xhigh_po is a nonlinear behavioural resistor. A divider of 37 units took
 a detector_block run from 24 to about 150 s at ss_cold; 23 long units cost about 8 s more than the old circuit.
 In the whole circuit the 23 units of the detector and the 16 of the lockout took 44% of a regulation run's time
 (20 us at tt: 42.2 s, and 23.8 s with plain resistors in their place, the same 12,800 Newton iterations). Units in
-series are now one device of their length, and the detector's top is three strips, so the whole circuit has 13
-such instances instead of 45, and the same 20 us took 28.1 s (with a draft of the detector's first stage).
+series are now one device of their length, so the whole circuit has 22 such instances instead of 45. With the
+detector's top at three strips (13 instances) the same 20 us took 28.1 s (with a draft of the detector's first
+stage).
 
 **Decision time set by X2 and O1.** In a step test at 7 mV outside the bench, each fF on X2 cost about 7 ns at
 ss_cold, each fF on O1 about 4 ns and each fF on DA 0.4 ns. A larger input pair (16 x 4 um) slowed the decision to

@@ -19,22 +19,24 @@ pad. A supply lockout holds the pump parked until VDD is inside its range.
 
 ## Results
 
-The circuit now carries the repairs of the review of the built specification: the detector's hysteresis is a
-ratio of res_xhigh_po resistors on the VREF side (7.19 to 7.75 mV at the tap over every corner and four draws of
-mismatch samples, detector_block), a supply lockout parks the pump until VDD has passed about 1.55 V, the
-level-shifter latch is balanced (slower edge at most 1.08 times the faster, every edge at most 8.71 ns at every
-corner and crossing, extracted), and the regulation, power-split and test-code benches start settled.
+The circuit carries the repairs of the review of the built specification and of the reviews that followed
+(`doc/design_review.rst`, E1 to E5, H1 to H5 and J1 to J5):
 
-The last `.ci/run` on a clean clone of this work did not finish inside the session that made it. In that run
-hvcore ended in `SIGNOFF PASS` (DRC and LVS clean, worst level-shifter delay 8.56 ns, the layout fault caught),
-the 68 unit tests passed, and every regulation run finished: VPP stayed within 4.947 to 5.027 V at the three
-corners, 4.885 to 5.063 V over 20 mismatch samples at tt, with 14.95 uW and 33.3% efficiency at tt and 1 uA. Its
-system runs did not finish within their 20 minutes while seed runs and a helper's runs shared the machine, so KLU
-was taken out of the system, test-code, stress and PNP decks before the last commit; no run of `.ci/run` has been
-made on that commit. Open items are on the pending list (`signoff/pending`): the supply band between the lockout's
-engage point and the detector's supply floor at ss_cold (design review H1, 5.34 V at 1.50 V), the detector offset
-in other draws of samples, the seeds record, and the two later modes. The previous table of figures is replaced
-by the datasheet's, which is regenerated from a finished sign-off run with `make datasheet`.
+- The detector's hysteresis is a ratio of res_xhigh_po resistors on the VREF side, about 7.5 mV at the tap at every
+  corner.
+- The detector fails safe. Its first-stage output sits on the tap's side, so a stage without supply headroom reads
+  as "stop", and VPP stays at 5.00 V with the supply held at 1.50 V at ss_cold, where the former detector let it
+  run to 5.34 V (supply_low).
+- A supply lockout parks the pump until VDD has passed about 1.55 V.
+- The level-shifter latch is balanced, with the slower edge at most 1.08 times the faster and every edge at most
+  8.71 ns at every corner and crossing (extracted).
+- The benches in regulation start settled, and the xhigh poly dividers are written with as few model instances as
+  their matching allows.
+
+`.ci/run` on a clean clone of this build: hvcore and olaboost both end in `SIGNOFF PASS` (67 of 67 rows, 3 of 3 planted faults caught, 69 unit tests), in 3,978 s on 8 cores with 27,715 s of user CPU. Open items are on the pending list (`signoff/pending`):
+the detector's offset, whose 3-sigma rows hold by only 0.27 mV on CI's draw of samples, the record of other draws
+(`make seeds` has not been run on this build), the CPU that CI takes, and the two later modes. The datasheet's
+table of every row is generated from that run with `make datasheet`.
 
 The drawn core (20,035 um2) and the bias cell (8,694 um2) are DRC clean in the kit's KLayout deck and in Magic's
 rules and match their schematics in LVS. The four planted faults are the flying capacitors at a third, the
@@ -44,10 +46,37 @@ are in `doc/crossings.md`, the test code against load in `doc/testcode_sweep.md`
 
 ### CI cost
 
-The previous build's `.ci/run` took 195 core-minutes (1661 s on 8 cores). The measured split of the new benches
-was not taken, because the run above did not finish. `tools/bench_cost.py build/signoff/olaboost
-build/signoff/hvcore` prints the core-minutes of each bench from a finished sign-off run, from the time between
-each run's deck and the end of its log.
+CI must fit a 2-core machine inside 120 minutes, about 200 core-minutes, and it does not yet: the last run took
+about 462 (pending list). The table gives the core-minutes of each bench in that run, as printed by
+`tools/bench_cost.py build/signoff/olaboost build/signoff/hvcore` from the time between each run's deck and the
+end of its log. The run before it, identical but for three top strips in the detector's reference divider in
+place of twelve units, took 334 core-minutes, so the per-run figures vary with what else the machine ran.
+
+| bench | runs | core-minutes |
+|---|---|---|
+| regulation | 46 | 94.1 |
+| testcode | 3 | 77.6 |
+| system | 6 | 50.7 |
+| detector_block | 63 | 45.7 |
+| stress | 3 | 39.7 |
+| supply_low | 18 | 36.7 |
+| model | 3 | 30.3 |
+| refresh_sweep | 26 | 22.4 |
+| system_pnp | 3 | 14.5 |
+| faults | 4 | 10.8 |
+| lsdelay | 32 | 9.9 |
+| pump_block | 3 | 9.2 |
+| power_split | 2 | 6.3 |
+| pump_pnp | 3 | 4.4 |
+| flow | 1 | 4.4 |
+| clkgen_block | 3 | 2.8 |
+| floor_block | 3 | 2.2 |
+| lockout_block | 63 | 1.5 |
+| hold | 6 | 0.9 |
+| bias | 6 | 0.1 |
+| tmbench | 1 | 0.0 |
+| tmreset | 1 | 0.0 |
+| all simulations | 299 | 464.3 |
 
 ## Using it
 
@@ -70,7 +99,7 @@ has failures that are all on the pending list, `signoff/pending`, and is not sig
 | `make layout-png` | Redraws `doc/img/hvcore_layout.png` from the drawn hvcore |
 | `make flow` | Runs the test counter through the stock OpenROAD flow (ORFS in `$FLOW_HOME`) into `build/flow/` and prints its violations and worst setup and hold slack over the slow and fast corners |
 | `make crossings` | Runs the block benches at the crossings of the ranges (`crossings/crossings.toml`), outside CI |
-| `make seeds` | Runs the benches with mismatch rows again with seeds 2 and 3, outside CI, and writes sign-off's tables into `doc/mismatch_seeds.md`; about 3 core-hours |
+| `make seeds` | Runs the benches with mismatch rows again with seeds 2 and 3, outside CI, and writes sign-off's tables into `doc/mismatch_seeds.md`; about 3.5 core-hours at the per-run costs of the CI run |
 
 `.ci/run` installs the packages that the build uses, then calls `make test` and prints the pending list. It
 fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` and `make testcode-sweep` need matplotlib, which CI does not install.

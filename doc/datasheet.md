@@ -94,54 +94,51 @@ The input rate is limited by the floor rail, which must recover after each flip.
 
 ## Characteristics
 
-The rows of VPP in regulation, power, efficiency and the level shifter's delay and energy come from the runs of
-a `.ci/run` on a clean clone of this build that did not finish (its regulation and lsdelay runs had finished), the
-detector's rows from `signoff sim signoff/olaboost.toml detector_block` at each corner, and the other rows from the
-sign-off run of the previous build, whose circuits they share. Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
-Benches that hold the clock generator, pump or detector simulate those blocks from their schematics; hvcore and
-bias are simulated from their extracted layouts (capacitance only) in every bench. The table of every row, with
-its limit and figure at each corner, is at the end of this sheet.
+Every figure below comes from the sign-off run that `.ci/run` made on a clean clone of this build. Corners: tt
+(1.80 V, 27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C). Benches that hold the clock generator, pump or
+detector simulate those blocks from their schematics; hvcore and bias are simulated from their extracted layouts
+(capacitance only) in every bench. The table of every row, with its limit and figure at each corner, is at the end
+of this sheet.
 
 | quantity | condition | ss_cold | tt | ff_hot | unit |
 |---|---|---|---|---|---|
-| VPP, lowest to highest in regulation | 0 and 1 uA | 4.950 to 5.012 | 4.949 to 5.015 | 4.947 to 5.027 | V |
-| Enable to VPP at 4.75 V | 1 uA load | 90.3 | 68.6 | 54.1 | us |
-| Supply power | 1 uA load | | 14.95 | | uW |
-| Efficiency, load power over supply power | 1 uA load | | 33.3 | | % |
-| Hysteresis at the tap | detector block bench | 7.57 | 7.46 | 7.44 | mV |
-| Comparator decision, 7 mV overdrive | tap rising | 137 | 100 | 82 | ns |
-| Divider current | VPP 5 V | 4.2 | 61 | 384 | nA |
+| VPP, lowest to highest in regulation | 0 and 1 uA | 4.948 to 5.022 | 4.954 to 5.027 | 4.949 to 5.031 | V |
+| Enable to VPP at 4.75 V | 1 uA load | 98.7 | 74.6 | 57.6 | us |
+| Supply power | 1 uA load |  | 15.04 |  | uW |
+| Efficiency, load power over supply power | 1 uA load |  | 33.2 |  | % |
+| Hysteresis at the tap | detector block bench | 7.42 | 7.52 | 7.50 | mV |
+| Comparator decision, 7 mV overdrive | tap rising | 126 | 82 | 53 | ns |
+| Divider current | VPP 5 V | 4.1 | 61.0 | 384.5 | nA |
 | Pump charge per clock | VPP 4.75 V | 4.70 | 5.48 | 5.99 | pC |
 | Pump drain forward bias | VPP from VDD to 5.25 V | 293 | 308 | 328 | mV |
 | Substrate charge through the drain PNP | VPP 3 to 4.75 V | 0.008 | 0.007 | 0.006 | % |
 | Level-shifter delay into the driver | worse edge | 8.16 | 4.92 | 3.55 | ns |
 | Level-shifter energy per input cycle | VPP 4.75 to 5.25 V | 7.96 to 8.63 | 7.89 to 8.44 | 8.79 to 9.31 | pJ |
-| Charge from VPP per refresh | | 0.240 | 0.203 | 0.192 | pC |
+| Charge from VPP per refresh |  | 0.234 | 0.196 | 0.188 | pC |
 | Output held at DC, from its rail | 85 C | 0.002 | 0.004 | 0.012 | mV |
-| Held current beyond the floor bleed | 85 C | 0.54 | 0.92 | 2.39 | nA |
-| Largest voltage on any device | whole circuit | 5.14 | 5.21 | 5.25 | V |
-| Largest voltage on a 1.8 V device | whole circuit | 1.30 | 1.21 | 1.49 | V |
-| Test code difference | 1 uA less 0.5 uA | 14 | 11 | 9 | counts |
-| Model start-up against the transistors | 1 uA load | 3.7 | 0.6 | 7.0 | % |
+| Held current beyond the floor bleed | 85 C | 0.55 | 0.92 | 2.38 | nA |
+| Largest voltage on any device | whole circuit | 5.13 | 5.21 | 5.26 | V |
+| Largest voltage on a 1.8 V device | whole circuit | 1.23 | 1.50 | 1.71 | V |
+| Test code difference | 1 uA less 0.5 uA | 15 | 14 | 10 | counts |
+| Model start-up against the transistors | 1 uA load | 12.0 | 8.1 | 0.5 | % |
 
 The level-shifter delay is timed into the driver. On OUT itself, with 200 fF, the edge plot below (lsdelay
 bench at tt and VPP 5.0 V) shows the rise starting within 10 ns of IN and the fall only about 120 ns after it,
 because the driver's pull-down turns on after a break-before-make delay. No row times OUT's edges.
 
-Two stretch rows are missed. The efficiency is 33.3% against 35% at tt, and the level shifter's energy per input
+Two stretch rows are missed. The efficiency is 33.2% against 35% at tt, and the level shifter's energy per input
 cycle is 7.9 to 9.3 pJ against 2 pJ, now taken on edges clear of the refresh pulse. The drawn core's refresh pulses draw 0.19 to 0.24 pC from VPP each, two per
 input cycle, which alone costs about 2 pJ.
 
 ## Power split
 
-At tt with a 1 uA load (power split bench, in the same sign-off run): 15.43 uW from VDD in all, of which the pump
-takes 12.15 uW, the clock generator 1.25 uW, the detector 1.05 uW (0.58 uA), hvcore 0.75 uW and the bias 0.24 uW.
-The pump delivers 6.33 uW into VPP (52% of its input); the load takes 4.98 uW of that, the divider 0.28 uW
-(57 nA) and hvcore's refresh 1.06 uW (213 nA). The regulation bench reads 15.58 uW in all at the same point, over its
-own window.
+At tt with a 1 uA load (power split bench, in the same sign-off run): 15.60 uW from VDD in all, of which the pump
+takes 12.10 uW, the clock generator 1.23 uW, the detector 1.01 uW (0.563 uA), hvcore 0.78 uW, the lockout
+0.24 uW and the bias 0.24 uW. The pump delivers 6.27 uW into VPP (52% of its input); the load takes 4.99 uW of
+that, the detector's divider 0.29 uW (59 nA) and hvcore's refresh 0.99 uW (198 nA).
 
-With no load at ss_cold the detector and hvcore draw 253 nA from VPP, against the 100 nA that keeps the zero-load
-regulation cycle short (13.1 us there).
+With no load at ss_cold the detector and hvcore draw 245 nA from VPP, against the 100 nA that keeps the zero-load
+regulation cycle short.
 
 ## Mismatch spreads
 
@@ -149,20 +146,17 @@ Each spread is over 20 mismatch samples with fixed seeds, in the same sign-off r
 
 | quantity | corner | least to greatest | limit |
 |---|---|---|---|
-| VPP highest in regulation, 0 and 1 uA | tt | 4.966 to 5.040 V | at most 5.25 V |
-| VPP lowest in regulation, 0 and 1 uA | tt | 4.905 to 4.983 V | at least 4.75 V |
-| VPP highest, mean plus 3 sigma | tt | 5.059 V | at most 5.2 V |
-| VPP lowest, mean less 3 sigma | tt | 4.896 V | at least 4.8 V |
-| Comparator decision, 7 mV overdrive | tt / ss_cold / ff_hot | 71.6 to 118.9 / 110.7 to 196.4 / 57.0 to 85.4 ns | at most 200 ns |
-| Hysteresis at the tap | tt / ss_cold / ff_hot | 6.47 to 8.01 / 5.01 to 6.42 / 8.26 to 9.93 mV | 5 to 10 mV |
-| Rising trip less VREF at the tap, 3 sigma | tt / ss_cold / ff_hot | -6.39 to 5.96 / -5.81 to 6.60 / -6.57 to 5.72 mV | -8 to 8 mV |
-| Level-shifter delay, rising and falling | tt, VPP 4.75 V | 4.38 to 4.58 and 4.20 to 4.41 ns | at most 20 ns |
+| VPP highest in regulation, 0 and 1 uA | tt | 4.993 to 5.063 V | at most 5.25 V |
+| VPP lowest in regulation, 0 and 1 uA | tt | 4.925 to 5.000 V | at least 4.75 V |
+| Comparator decision, 7 mV overdrive | tt / ss_cold / ff_hot | 61.2 to 96.5 / 92.7 to 147.6 / 41.7 to 62.8 ns | at most 200 ns |
+| Hysteresis at the tap | tt / ss_cold / ff_hot | 7.47 to 7.63 / 7.29 to 7.56 / 7.21 to 7.57 mV | 5 to 10 mV |
+| Rising trip less VREF at the tap, mean less and plus 3 sigma | tt / ss_cold / ff_hot | -4.24 to 5.34 / -5.63 to 4.21 / -5.73 to 4.96 mV | -6 to 6 mV (own) |
+| Level-shifter delay, rising and falling | tt, VPP 4.75 V | 4.77 to 5.01 and 4.80 to 5.15 ns | at most 20 ns |
 | Input edges through the refresh pulse | tt, VPP 4.75 V | 100 of 100 in every sample | 100 |
+| Lockout release and engage | tt / ss_cold / ff_hot | 1.546 to 1.573 V and 1.480 to 1.515 V over all three | at most 1.60 V, at least 1.46 V |
 
-The hysteresis has little room: the corners alone take it from 5.5 mV (ss_cold) to 8.8 mV (ff_hot), and
-mismatch spreads it by about 1.5 mV more at each corner. The slowest comparator at ss_cold, 196.4 ns, is the
-sample whose input offset takes most of the 7 mV overdrive. The detector's decision and hysteresis were run over
-mismatch only at the three sign-off corners.
+The hysteresis is a resistor ratio and moves little. The offset's 3-sigma rows hold by only 0.27 mV on this draw
+(pending list). The detector's decision and hysteresis were run over mismatch only at the three sign-off corners.
 
 ## Crossings
 
@@ -276,121 +270,153 @@ Netlist "schematic" marks a bench that holds a block simulated from its schemati
 extracted), "extracted" one whose blocks are all drawn, "model" the model bench and "logic" the controller's
 benches. Empty cells are corners that the row does not run.
 
-<!-- rows: generated by tools/datasheet_rows.py from build/signoff/olaboost -->
-Figures of the sign-off run that `.ci/run` made on a clean clone on 2026-12-24, at each corner over all its conditions and samples: one value, or the least
+<!-- rows: generated by tools/datasheet_rows.py from /work/ci5/build/signoff/olaboost -->
+Figures of the sign-off run that `.ci/run` made on a clean clone of this build, at each corner over all its conditions and samples: one value, or the least
 and the greatest, with the count of values in brackets.
 
 | row | what it is | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| vpp_max | VPP highest in regulation, ripple included (iload 0 and 1u) | at most 5.25 V | 5.013 to 5.015 (2) | 5.013 to 5.018 (2) | 5.016 to 5.021 (2) | schematic | regulation |
-| vpp_min | VPP lowest in regulation, ripple included (iload 0 and 1u) | at least 4.75 V | 4.953 to 4.962 (2) | 4.963 to 4.973 (2) | 4.94 to 4.949 (2) | schematic | regulation |
-| vpp_max_mismatch | VPP highest in regulation, over mismatch (iload 0 and 1u, 20 samples) | at most 5.25 V | 4.966 to 5.04 (40) |  |  | schematic | regulation |
-| vpp_min_mismatch | VPP lowest in regulation, over mismatch (iload 0 and 1u, 20 samples) | at least 4.75 V | 4.905 to 4.983 (40) |  |  | schematic | regulation |
-| power | Total supply power with 1 uA load (iload 1u) | at most 30 uW | 15.58 |  |  | schematic | regulation |
-| efficiency | Load power over supply power with 1 uA load (iload 1u) | at least 35 % (stretch) | 31.98 |  |  | schematic | regulation |
-| startup_time | Enable to VPP at 4.75 V (iload 1u, din 0 and 1) | at most 200 us | 68.62 to 68.65 (2) | 90.23 to 90.3 (2) | 54.09 to 54.1 (2) | schematic | system |
+| vpp_max | VPP highest in regulation, ripple included (iload 0 and 1u) | at most 5.25 V | 5.024 to 5.027 (2) | 5.02 to 5.022 (2) | 5.019 to 5.031 (2) | schematic | regulation |
+| vpp_min | VPP lowest in regulation, ripple included (iload 0 and 1u) | at least 4.75 V | 4.954 to 4.962 (2) | 4.948 to 4.956 (2) | 4.949 to 4.959 (2) | schematic | regulation |
+| vpp_max_mismatch | VPP highest in regulation, over mismatch (iload 0 and 1u, 20 samples) | at most 5.25 V | 4.993 to 5.063 (40) |  |  | schematic | regulation |
+| vpp_min_mismatch | VPP lowest in regulation, over mismatch (iload 0 and 1u, 20 samples) | at least 4.75 V | 4.925 to 5 (40) |  |  | schematic | regulation |
+| power | Total supply power with 1 uA load (iload 1u) | at most 30 uW | 15.04 |  |  | schematic | regulation |
+| efficiency | Load power over supply power with 1 uA load (iload 1u) | at least 35 % (stretch) | 33.16 |  |  | schematic | regulation |
+| startup_time | Enable to VPP at 4.75 V (iload 1u, din 0 and 1) | at most 200 us | 74.18 to 74.62 (2) | 98.71 to 98.73 (2) | 57.59 to 57.6 (2) | schematic | system |
 | startup_match | VPP at 4.75 V to output matching input (iload 1u, din 0 and 1) | at most 2 us | 0 (2) | 0 (2) | 0 (2) | schematic | system |
 | main_tt | Input edges followed by the output within 2 us, typical corner (iload 1u, din 0 and 1) | at least 8 | 8 (2) |  |  | schematic | system |
 | main | Input edges followed by the output within 2 us (iload 1u, din 0 and 1) | at least 8 | 8 (2) | 8 (2) | 8 (2) | schematic | system |
 | bias_start | Bias start-up after the supply is within range (tramp 1u and 1m) | at most 10 us | 0 to 1.827 (2) | 0 to 3.554 (2) | 0 to 1.387 (2) | extracted | bias |
-| ls_delay_rise | Level-shifter delay into the driver, rising input (vpp 4.75 and 5.25) | at most 20 ns | 4.5 (2) | 7.8 (2) | 3.22 to 3.23 (2) | extracted | lsdelay |
-| ls_delay_fall | Level-shifter delay into the driver, falling input (vpp 4.75 and 5.25) | at most 20 ns | 4.28 (2) | 7.1 (2) | 3.07 (2) | extracted | lsdelay |
-| ls_energy | Level-shifter energy per input cycle, driver and load excluded (vpp 4.75 and 5.25) | at most 2 pJ (stretch) | 6.389 to 6.826 (2) | 5.845 to 6.296 (2) | 7.323 to 7.776 (2) | extracted | lsdelay |
+| ls_delay_rise | Level-shifter delay into the driver, rising input (vpp 4.75 and 5.25) | at most 20 ns | 4.92 (2) | 8.16 (2) | 3.54 to 3.55 (2) | extracted | lsdelay |
+| ls_delay_fall | Level-shifter delay into the driver, falling input (vpp 4.75 and 5.25) | at most 20 ns | 4.92 (2) | 8.116 to 8.15 (2) | 3.45 (2) | extracted | lsdelay |
+| ls_energy | Level-shifter energy per input cycle, driver and load excluded (vpp 4.75 and 5.25) | at most 2 pJ (stretch) | 7.893 to 8.439 (2) | 7.963 to 8.626 (2) | 8.785 to 9.314 (2) | extracted | lsdelay |
 | hold_level | Outputs held at DC, distance from their rails (temp 85, vpp 4.75 and 5.25) | at most 50 mV | 0.004 to 0.004 (2) | 0.001 to 0.002 (2) | 0.009 to 0.012 (2) | extracted | hold |
-| hold_current | Current held at DC beyond the floor-rail bleed (temp 85, vpp 4.75 and 5.25) | at most 10 nA | 0.8644 to 0.9153 (2) | 0.5308 to 0.5404 (2) | 2.264 to 2.386 (2) | extracted | hold |
-| stress_hv | Largest voltage across two terminals of any device | at most 5.5 V | 5.205 | 5.143 | 5.245 | schematic | stress |
-| stress_lv | Largest voltage across two terminals of a 1.8 V device | at most 1.98 V | 1.211 | 1.301 | 1.489 | schematic | stress |
-| testcode | Test code at 1 uA less test code at 0.5 uA, 128 cycles | at least 4 counts | 11 | 14 | 9 | schematic | testcode |
-| model_startup | Model start-up time against the transistors | at most 15 % | 0.588 | 3.71 | 7.01 | model | model |
+| hold_current | Current held at DC beyond the floor-rail bleed (temp 85, vpp 4.75 and 5.25) | at most 10 nA | 0.8645 to 0.9159 (2) | 0.5318 to 0.554 (2) | 2.264 to 2.385 (2) | extracted | hold |
+| stress_hv | Largest voltage across two terminals of any device | at most 5.5 V | 5.208 | 5.133 | 5.255 | schematic | stress |
+| stress_lv | Largest voltage across two terminals of a 1.8 V device | at most 1.98 V | 1.503 | 1.23 | 1.712 | schematic | stress |
+| testcode | Test code at 1 uA less test code at 0.5 uA, 128 cycles | at least 4 counts | 14 | 15 | 10 | schematic | testcode |
+| model_startup | Model start-up time against the transistors | at most 15 % | 8.08 | 12 | 0.467 | model | model |
 | logic_bench | Test-mode bench failures | at most 0 | 0 |  |  | logic | tmbench |
 | logic_reset | Unknown outputs after reset | at most 0 | 0 |  |  | logic | tmreset |
 | flow_violations | Routing and design-rule violations of the routed controller | at most 0 | 0 |  |  | logic | flow |
 | flow_setup | Worst setup slack, slow and fast corners | at least 0 ns | 293.5 |  |  | logic | flow |
 | flow_hold | Worst hold slack, slow and fast corners | at least 0 ns | 0.128 |  |  | logic | flow |
-| detector_delay | Comparator decision at 7 mV of tap overdrive, tap rising | at most 200 ns | 91.7 | 141.9 | 72.4 | schematic | detector_block |
-| detector_hysteresis_low | Hysteresis at the tap, all of it below VREF | at least 5 mV | 7.058 | 5.531 | 8.826 | schematic | detector_block |
-| detector_hysteresis_high | Hysteresis at the tap, all of it below VREF | at most 10 mV | 7.058 | 5.531 | 8.826 | schematic | detector_block |
-| divider_current_low | Divider current at VPP 5 V | at least 3 nA | 60.97 | 4.16 | 384.4 | schematic | detector_block |
-| divider_current_high | Divider current at VPP 5 V | at most 500 nA | 60.97 | 4.16 | 384.4 | schematic | detector_block |
+| detector_delay | Comparator decision at 7 mV of tap overdrive, tap rising | at most 200 ns | 82.2 | 126 | 52.8 | schematic | detector_block |
+| detector_hysteresis_low | Hysteresis at the tap, all of it below VREF | at least 5 mV | 7.517 | 7.42 | 7.504 | schematic | detector_block |
+| detector_hysteresis_high | Hysteresis at the tap, all of it below VREF | at most 10 mV | 7.517 | 7.42 | 7.504 | schematic | detector_block |
+| divider_current_low | Divider current at VPP 5 V | at least 3 nA | 61.01 | 4.112 | 384.5 | schematic | detector_block |
+| divider_current_high | Divider current at VPP 5 V | at most 500 nA | 61.01 | 4.112 | 384.5 | schematic | detector_block |
 | pump_strength | Pump charge per clock into 4.75 V | at least 3.5 pC | 5.481 | 4.703 | 5.988 | schematic | pump_block |
 | pump_forward_bias | Largest forward bias of any pump drain junction, VPP from VDD to 5.25 V | at most 400 mV | 308.1 | 292.6 | 328.1 | schematic | pump_block |
 | plate_gap | Gap between one bottom plate's fall and the other's rise, 10% points | at least 0 ns | 29.07 | 88.68 | 8.375 | schematic | clkgen_block |
 | phases_whole | Phases cut short by PEN | at most 0 | 0 | 0 | 0 | schematic | clkgen_block |
 | floor_recovery | Floor gap back within 0.1 V after a flip | at most 1 us | 0 | 0 | 0 | extracted | floor_block |
-| refresh_charge | Charge drawn from VPP by one refresh | at most 0.3 pC | 0.2029 | 0.2402 | 0.1923 | extracted | floor_block |
-| edges_near_refresh | Input edges swept through the refresh pulse that OUT followed (vpp 4.75 and 5.25) | at least 100 edges | 100 (2) | 100 (2) | 100 (2) | extracted | lsdelay |
-| ls_delay_rise_mismatch | Level-shifter delay, rising input, over mismatch (vpp 4.75, 20 samples) | at most 20 ns | 4.38 to 4.58 (20) |  |  | extracted | lsdelay |
-| ls_delay_fall_mismatch | Level-shifter delay, falling input, over mismatch (vpp 4.75, 20 samples) | at most 20 ns | 4.2 to 4.41 (20) |  |  | extracted | lsdelay |
-| edges_near_refresh_mismatch | Input edges swept through the refresh pulse that OUT followed, over mismatch (vpp 4.75, 20 samples) | at least 100 edges | 100 (20) |  |  | extracted | lsdelay |
+| refresh_charge | Charge drawn from VPP by one refresh | at most 0.3 pC | 0.196 | 0.2341 | 0.1877 | extracted | floor_block |
+| edges_near_refresh | Input edges swept through the refresh pulse that OUT followed (vpp 4.75 and 5.25) | at least 100 edges | 100 (2) | 100 (2) | 100 (2) | extracted | refresh_sweep |
+| refresh_sweep_delay | Level-shifter delay, worst edge swept through the refresh pulse (vpp 4.75 and 5.25) | at most 20 ns | 5.02 (2) | 8.3 (2) | 3.6 (2) | extracted | refresh_sweep |
+| refresh_sweep_delay_fast | Level-shifter delay, worst edge swept through the refresh pulse, own limit of the balanced latch (vpp 4.75 and 5.25) | at most 10 ns | 5.02 (2) | 8.3 (2) | 3.6 (2) | extracted | refresh_sweep |
+| ls_delay_rise_fast | Level-shifter delay into the driver, rising input, with the latch balanced (vpp 4.75 and 5.25) | at most 10 ns | 4.92 (2) | 8.16 (2) | 3.54 to 3.55 (2) | extracted | lsdelay |
+| ls_delay_fall_fast | Level-shifter delay into the driver, falling input, with the latch balanced (vpp 4.75 and 5.25) | at most 10 ns | 4.92 (2) | 8.116 to 8.15 (2) | 3.45 (2) | extracted | lsdelay |
+| ls_delay_balance | Slower level-shifter edge over the faster one (vpp 4.75 and 5.25) | at most 1.2 | 1 (2) | 1.001 to 1.005 (2) | 1.026 to 1.029 (2) | extracted | lsdelay |
+| ls_delay_rise_mismatch | Level-shifter delay, rising input, over mismatch (vpp 4.75, 20 samples) | at most 20 ns | 4.77 to 5.01 (20) |  |  | extracted | lsdelay |
+| ls_delay_fall_mismatch | Level-shifter delay, falling input, over mismatch (vpp 4.75, 20 samples) | at most 20 ns | 4.8 to 5.15 (20) |  |  | extracted | lsdelay |
+| edges_near_refresh_mismatch | Input edges swept through the refresh pulse that OUT followed, over mismatch (vpp 4.75, 20 samples) | at least 100 edges | 100 (20) |  |  | extracted | refresh_sweep |
 | pump_substrate_charge | Charge lost to substrate through the transfer PMOS drains' vertical PNP, against the charge pumped, VPP 3 to 4.75 V | at most 1 % | 0.006799 | 0.007764 | 0.005681 | schematic | pump_pnp |
-| startup_time_pnp | Enable to VPP at 4.75 V with the vertical PNP at each transfer PMOS drain (iload 1u) | at most 200 us | 64.64 | 83.2 | 52.1 | schematic | system_pnp |
-| stress_lv_margin | Largest voltage across two terminals of a 1.8 V device, 0.1 V inside the highest supply | at most 1.88 V | 1.211 | 1.301 | 1.489 | schematic | stress |
-| vpp_max_3sigma | VPP highest in regulation over mismatch, mean plus 3 sigma (iload 0 and 1u, 20 samples) | at most 5.2 V | 4.956 to 5.059 (4) |  |  | schematic | regulation |
-| vpp_min_3sigma | VPP lowest in regulation over mismatch, mean less 3 sigma (iload 0 and 1u, 20 samples) | at least 4.8 V | 4.895 to 5.003 (4) |  |  | schematic | regulation |
-| detector_supply | Detector current from VDD in regulation with 1 uA load (iload 1u) | at most 0.6 uA | 0.5812 |  |  | schematic | power_split |
-| vpp_drain_no_load | Current drawn from VPP by the detector and hvcore with no rail load (iload 0) | at least 100 nA |  | 252.7 |  | schematic | power_split |
-| detector_delay_mismatch | Comparator decision at 7 mV of tap overdrive, tap rising, in every mismatch sample (20 samples) | at most 200 ns | 71.6 to 118.9 (20) | 110.7 to 196.4 (20) | 57 to 85.4 (20) | schematic | detector_block |
-| detector_hysteresis_mismatch_low | Hysteresis at the tap in every mismatch sample (20 samples) | at least 5 mV | 6.472 to 8.011 (20) | 5.005 to 6.42 (20) | 8.258 to 9.934 (20) | schematic | detector_block |
-| detector_hysteresis_mismatch_high | Hysteresis at the tap in every mismatch sample (20 samples) | at most 10 mV | 6.472 to 8.011 (20) | 5.005 to 6.42 (20) | 8.258 to 9.934 (20) | schematic | detector_block |
-| detector_offset_high | Rising trip less VREF at the tap, mean plus 3 sigma (40 mV at VPP, 20 samples) | at most 8 mV | -6.389 to 5.959 (2) | -5.809 to 6.601 (2) | -6.572 to 5.716 (2) | schematic | detector_block |
-| detector_offset_low | Rising trip less VREF at the tap, mean less 3 sigma (40 mV at VPP, 20 samples) | at least -8 mV | -6.389 to 5.959 (2) | -5.809 to 6.601 (2) | -6.572 to 5.716 (2) | schematic | detector_block |
-| pump_substrate_disabled | Substrate current through the transfer PMOS drains' vertical PNP with the supply up and EN low (iload 1u) | at most 10 nA | 0.2929 | 0.05669 | 7.126 | schematic | system_pnp |
+| startup_time_pnp | Enable to VPP at 4.75 V with the vertical PNP at each transfer PMOS drain (iload 1u) | at most 200 us | 65.14 | 83.7 | 52.61 | schematic | system_pnp |
+| stress_lv_margin | Largest voltage across two terminals of a 1.8 V device, 0.1 V inside the highest supply | at most 1.88 V | 1.503 | 1.23 | 1.712 | schematic | stress |
+| vpp_max_3sigma | VPP highest in regulation over mismatch, mean plus 3 sigma (iload 0 and 1u, 20 samples) | at most 5.2 V | 4.97 to 5.087 (4) |  |  | schematic | regulation |
+| vpp_min_3sigma | VPP lowest in regulation over mismatch, mean less 3 sigma (iload 0 and 1u, 20 samples) | at least 4.8 V | 4.901 to 5.021 (4) |  |  | schematic | regulation |
+| detector_supply | Detector current from VDD in regulation with 1 uA load (iload 1u) | at most 0.6 uA | 0.5629 |  |  | schematic | power_split |
+| vpp_drain_no_load | Current drawn from VPP by the detector and hvcore with no rail load (iload 0) | at least 100 nA |  | 244.7 |  | schematic | power_split |
+| detector_delay_mismatch | Comparator decision at 7 mV of tap overdrive, tap rising, in every mismatch sample (20 samples) | at most 200 ns | 61.2 to 96.5 (20) | 92.7 to 147.6 (20) | 41.7 to 62.8 (20) | schematic | detector_block |
+| detector_hysteresis_mismatch_low | Hysteresis at the tap in every mismatch sample (20 samples) | at least 5 mV | 7.472 to 7.634 (20) | 7.285 to 7.565 (20) | 7.212 to 7.572 (20) | schematic | detector_block |
+| detector_hysteresis_mismatch_high | Hysteresis at the tap in every mismatch sample (20 samples) | at most 10 mV | 7.472 to 7.634 (20) | 7.285 to 7.565 (20) | 7.212 to 7.572 (20) | schematic | detector_block |
+| detector_offset_high | Rising trip less VREF at the tap, mean plus 3 sigma (40 mV at VPP, 20 samples) | at most 8 mV | -4.242 to 5.34 (2) | -5.629 to 4.213 (2) | -5.733 to 4.959 (2) | schematic | detector_block |
+| detector_offset_low | Rising trip less VREF at the tap, mean less 3 sigma (40 mV at VPP, 20 samples) | at least -8 mV | -4.242 to 5.34 (2) | -5.629 to 4.213 (2) | -5.733 to 4.959 (2) | schematic | detector_block |
+| detector_hysteresis_3sigma_low | Hysteresis at the tap over mismatch, mean less 3 sigma (20 samples) | at least 5 mV | 7.405 to 7.658 (2) | 7.202 to 7.667 (2) | 7.172 to 7.687 (2) | schematic | detector_block |
+| detector_hysteresis_3sigma_high | Hysteresis at the tap over mismatch, mean plus 3 sigma (20 samples) | at most 10 mV | 7.405 to 7.658 (2) | 7.202 to 7.667 (2) | 7.172 to 7.687 (2) | schematic | detector_block |
+| detector_offset_3sigma_high | Rising trip less VREF at the tap, mean plus 3 sigma (30 mV at VPP, 20 samples) | at most 6 mV | -4.242 to 5.34 (2) | -5.629 to 4.213 (2) | -5.733 to 4.959 (2) | schematic | detector_block |
+| detector_offset_3sigma_low | Rising trip less VREF at the tap, mean less 3 sigma (30 mV at VPP, 20 samples) | at least -6 mV | -4.242 to 5.34 (2) | -5.629 to 4.213 (2) | -5.733 to 4.959 (2) | schematic | detector_block |
+| pump_substrate_disabled | Substrate current through the transfer PMOS drains' vertical PNP with the supply up and EN low (iload 1u) | at most 10 nA | 0.2918 | 0.05669 | 7.153 | schematic | system_pnp |
+| lockout_release | Supply at which the lockout releases the pump, rising at 1 mV/us, in every mismatch sample (20 samples) | at most 1.6 V | 1.546 to 1.571 (20) | 1.546 to 1.571 (20) | 1.549 to 1.573 (20) | schematic | lockout_block |
+| lockout_engage | Supply at which the lockout parks the pump, falling at 1 mV/us, in every mismatch sample (20 samples) | at least 1.46 V | 1.486 to 1.51 (20) | 1.48 to 1.504 (20) | 1.492 to 1.515 (20) | schematic | lockout_block |
+| lockout_parked | Gated enable, highest while the supply rises from 0.9 to 1.45 V slowly and from 0 to 1.45 V in 10 us | at most 0.3 V | 0.0735 | 0.1028 | 0.0306 | schematic | lockout_block |
+| lockout_supply | Lockout current from VDD at 1.8 V | at most 0.15 uA | 0.1346 |  |  | schematic | lockout_block |
+| supply_low_settled | VPP highest with EN high and the supply stepped from the corner's level to vhold, rail in regulation (settled 1, vhold 1.3 and 1.45 and 1.55) | at most 5.25 V | 5.03 to 5.03 (3) | 5 (3) | 5.036 to 5.036 (3) | schematic | supply_low |
+| supply_low_band | VPP highest with EN high and the supply stepped into the band between the lockout's engage point and the detector's supply floor (settled 1, vhold 1.5 and 1.52) | at most 5.25 V | 5.03 to 5.03 (2) | 5 (2) | 5.036 to 5.036 (2) | schematic | supply_low |
+| supply_low_discharged | VPP highest with EN high and the supply ramped from 0 to vhold in 10 us, rail discharged (settled 0, vhold 1.3 and 1.45 and 1.55) | at most 5.25 V |  | 0.4976 to 4.96 (3) |  | schematic | supply_low |
 
 Sign-off's own table of the same run, with its status of each row, as it wrote it:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VPP highest in regulation, ripple included | at most 5.25 | 5.0208 | V | ff_hot iload=1u | 5.0129 | 5.0208 | met on the schematic |
-| VPP lowest in regulation, ripple included | at least 4.75 | 4.9402 | V | ff_hot iload=1u | 4.9402 | 4.9725 | met on the schematic |
-| VPP highest in regulation, over mismatch | at most 5.25 | 5.04 | V | tt iload=1u sample 1 | 4.9656 | 5.04 | met on the schematic |
-| VPP lowest in regulation, over mismatch | at least 4.75 | 4.9052 | V | tt iload=1u sample 6 | 4.9052 | 4.9831 | met on the schematic |
-| Total supply power with 1 uA load | at most 30 | 15.576 | uW | tt iload=1u | 15.576 | 15.576 | met on the schematic |
-| Load power over supply power with 1 uA load | at least 35 | 31.98 | % | tt iload=1u | 31.98 | 31.98 | missed on the schematic (stretch) |
-| Enable to VPP at 4.75 V | at most 200 | 90.297 | us | ss_cold din=1 iload=1u | 54.086 | 90.297 | met on the schematic |
+| VPP highest in regulation, ripple included | at most 5.25 | 5.0306 | V | ff_hot iload=0 | 5.0191 | 5.0306 | met on the schematic |
+| VPP lowest in regulation, ripple included | at least 4.75 | 4.9484 | V | ss_cold iload=1u | 4.9484 | 4.9625 | met on the schematic |
+| VPP highest in regulation, over mismatch | at most 5.25 | 5.0632 | V | tt iload=1u sample 14 | 4.9934 | 5.0632 | met on the schematic |
+| VPP lowest in regulation, over mismatch | at least 4.75 | 4.925 | V | tt iload=1u sample 5 | 4.925 | 4.9996 | met on the schematic |
+| Total supply power with 1 uA load | at most 30 | 15.041 | uW | tt iload=1u | 15.041 | 15.041 | met on the schematic |
+| Load power over supply power with 1 uA load | at least 35 | 33.164 | % | tt iload=1u | 33.164 | 33.164 | missed on the schematic (stretch) |
+| Enable to VPP at 4.75 V | at most 200 | 98.734 | us | ss_cold din=1 iload=1u | 57.591 | 98.734 | met on the schematic |
 | VPP at 4.75 V to output matching input | at most 2 | 0 | us | tt din=0 iload=1u | 0 | 0 | met on the schematic |
 | Input edges followed by the output within 2 us, typical corner | at least 8 | 8 |  | tt din=0 iload=1u | 8 | 8 | met on the schematic |
 | Input edges followed by the output within 2 us | at least 8 | 8 |  | tt din=0 iload=1u | 8 | 8 | met on the schematic |
 | Bias start-up after the supply is within range | at most 10 | 3.5539 | us | ss_cold tramp=1u | 0 | 3.5539 | met |
-| Level-shifter delay into the driver, rising input | at most 20 | 7.8 | ns | ss_cold vpp=4.75 | 3.22 | 7.8 | met |
-| Level-shifter delay into the driver, falling input | at most 20 | 7.1 | ns | ss_cold vpp=4.75 | 3.07 | 7.1 | met |
-| Level-shifter energy per input cycle, driver and load excluded | at most 2 | 7.7763 | pJ | ff_hot vpp=5.25 | 5.8447 | 7.7763 | missed (stretch) |
+| Level-shifter delay into the driver, rising input | at most 20 | 8.16 | ns | ss_cold vpp=4.75 | 3.54 | 8.16 | met |
+| Level-shifter delay into the driver, falling input | at most 20 | 8.15 | ns | ss_cold vpp=4.75 | 3.45 | 8.15 | met |
+| Level-shifter energy per input cycle, driver and load excluded | at most 2 | 9.3143 | pJ | ff_hot vpp=5.25 | 7.893 | 9.3143 | missed (stretch) |
 | Outputs held at DC, distance from their rails | at most 50 | 0.012 | mV | ff_hot temp=85 vpp=5.25 | 0.001 | 0.012 | met |
-| Current held at DC beyond the floor-rail bleed | at most 10 | 2.3857 | nA | ff_hot temp=85 vpp=5.25 | 0.53081 | 2.3857 | met |
-| Largest voltage across two terminals of any device | at most 5.5 | 5.2448 | V | ff_hot | 5.1425 | 5.2448 | met on the schematic |
-| Largest voltage across two terminals of a 1.8 V device | at most 1.98 | 1.4888 | V | ff_hot | 1.2109 | 1.4888 | met on the schematic |
-| Test code at 1 uA less test code at 0.5 uA, 128 cycles | at least 4 | 9 | counts | ff_hot | 9 | 14 | met on the schematic |
-| Model start-up time against the transistors | at most 15 | 7.01 | % | ff_hot | 0.588 | 7.01 | met on the schematic |
+| Current held at DC beyond the floor-rail bleed | at most 10 | 2.3849 | nA | ff_hot temp=85 vpp=5.25 | 0.53177 | 2.3849 | met |
+| Largest voltage across two terminals of any device | at most 5.5 | 5.2554 | V | ff_hot | 5.1328 | 5.2554 | met on the schematic |
+| Largest voltage across two terminals of a 1.8 V device | at most 1.98 | 1.7119 | V | ff_hot | 1.2298 | 1.7119 | met on the schematic |
+| Test code at 1 uA less test code at 0.5 uA, 128 cycles | at least 4 | 10 | counts | ff_hot | 10 | 15 | met on the schematic |
+| Model start-up time against the transistors | at most 15 | 12 | % | ss_cold | 0.467 | 12 | met on the schematic |
 | Test-mode bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and design-rule violations of the routed controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners | at least 0 | 293.51 | ns | tt | 293.51 | 293.51 | met |
 | Worst hold slack, slow and fast corners | at least 0 | 0.128 | ns | tt | 0.128 | 0.128 | met |
-| Comparator decision at 7 mV of tap overdrive, tap rising | at most 200 | 141.9 | ns | ss_cold | 72.4 | 141.9 | met on the schematic |
-| Hysteresis at the tap, all of it below VREF | at least 5 | 5.5307 | mV | ss_cold | 5.5307 | 8.8261 | met on the schematic |
-| Hysteresis at the tap, all of it below VREF | at most 10 | 8.8261 | mV | ff_hot | 5.5307 | 8.8261 | met on the schematic |
-| Divider current at VPP 5 V | at least 3 | 4.1601 | nA | ss_cold | 4.1601 | 384.45 | met on the schematic |
-| Divider current at VPP 5 V | at most 500 | 384.45 | nA | ff_hot | 4.1601 | 384.45 | met on the schematic |
+| Comparator decision at 7 mV of tap overdrive, tap rising | at most 200 | 126 | ns | ss_cold | 52.8 | 126 | met on the schematic |
+| Hysteresis at the tap, all of it below VREF | at least 5 | 7.42 | mV | ss_cold | 7.42 | 7.5166 | met on the schematic |
+| Hysteresis at the tap, all of it below VREF | at most 10 | 7.5166 | mV | tt | 7.42 | 7.5166 | met on the schematic |
+| Divider current at VPP 5 V | at least 3 | 4.1116 | nA | ss_cold | 4.1116 | 384.46 | met on the schematic |
+| Divider current at VPP 5 V | at most 500 | 384.46 | nA | ff_hot | 4.1116 | 384.46 | met on the schematic |
 | Pump charge per clock into 4.75 V | at least 3.5 | 4.7031 | pC | ss_cold | 4.7031 | 5.9881 | met on the schematic |
 | Largest forward bias of any pump drain junction, VPP from VDD to 5.25 V | at most 400 | 328.12 | mV | ff_hot | 292.58 | 328.12 | met on the schematic |
 | Gap between one bottom plate's fall and the other's rise, 10% points | at least 0 | 8.3751 | ns | ff_hot | 8.3751 | 88.681 | met on the schematic |
 | Phases cut short by PEN | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Floor gap back within 0.1 V after a flip | at most 1 | 0 | us | tt | 0 | 0 | met |
-| Charge drawn from VPP by one refresh | at most 0.3 | 0.24016 | pC | ss_cold | 0.19226 | 0.24016 | met |
+| Charge drawn from VPP by one refresh | at most 0.3 | 0.23405 | pC | ss_cold | 0.18769 | 0.23405 | met |
 | Input edges swept through the refresh pulse that OUT followed | at least 100 | 100 | edges | tt vpp=4.75 | 100 | 100 | met |
-| Level-shifter delay, rising input, over mismatch | at most 20 | 4.58 | ns | tt vpp=4.75 sample 3 | 4.38 | 4.58 | met |
-| Level-shifter delay, falling input, over mismatch | at most 20 | 4.41 | ns | tt vpp=4.75 sample 20 | 4.2 | 4.41 | met |
+| Level-shifter delay, worst edge swept through the refresh pulse | at most 20 | 8.3 | ns | ss_cold vpp=4.75 | 3.6 | 8.3 | met |
+| Level-shifter delay, worst edge swept through the refresh pulse, own limit of the balanced latch | at most 10 | 8.3 | ns | ss_cold vpp=4.75 | 3.6 | 8.3 | met |
+| Level-shifter delay into the driver, rising input, with the latch balanced | at most 10 | 8.16 | ns | ss_cold vpp=4.75 | 3.54 | 8.16 | met |
+| Level-shifter delay into the driver, falling input, with the latch balanced | at most 10 | 8.15 | ns | ss_cold vpp=4.75 | 3.45 | 8.15 | met |
+| Slower level-shifter edge over the faster one | at most 1.2 | 1.029 |  | ff_hot vpp=5.25 | 1 | 1.029 | met |
+| Level-shifter delay, rising input, over mismatch | at most 20 | 5.01 | ns | tt vpp=4.75 sample 1 | 4.77 | 5.01 | met |
+| Level-shifter delay, falling input, over mismatch | at most 20 | 5.15 | ns | tt vpp=4.75 sample 4 | 4.8 | 5.15 | met |
 | Input edges swept through the refresh pulse that OUT followed, over mismatch | at least 100 | 100 | edges | tt vpp=4.75 sample 1 | 100 | 100 | met |
 | Charge lost to substrate through the transfer PMOS drains' vertical PNP, against the charge pumped, VPP 3 to 4.75 V | at most 1 | 0.0077639 | % | ss_cold | 0.0056809 | 0.0077639 | met on the schematic |
-| Enable to VPP at 4.75 V with the vertical PNP at each transfer PMOS drain | at most 200 | 83.203 | us | ss_cold iload=1u | 52.104 | 83.203 | met on the schematic |
-| Largest voltage across two terminals of a 1.8 V device, 0.1 V inside the highest supply | at most 1.88 | 1.4888 | V | ff_hot | 1.2109 | 1.4888 | met on the schematic |
-| VPP highest in regulation over mismatch, mean plus 3 sigma | at most 5.2 | 5.0593 | V | tt iload=1u, 3sigma of 20 samples | 4.9563 | 5.0593 | met on the schematic |
-| VPP lowest in regulation over mismatch, mean less 3 sigma | at least 4.8 | 4.8955 | V | tt iload=1u, 3sigma of 20 samples | 4.8955 | 5.0026 | met on the schematic |
-| Detector current from VDD in regulation with 1 uA load | at most 0.6 | 0.58122 | uA | tt iload=1u | 0.58122 | 0.58122 | met on the schematic |
-| Current drawn from VPP by the detector and hvcore with no rail load | at least 100 | 252.74 | nA | ss_cold iload=0 | 252.74 | 252.74 | met on the schematic |
-| Comparator decision at 7 mV of tap overdrive, tap rising, in every mismatch sample | at most 200 | 196.4 | ns | ss_cold sample 9 | 57 | 196.4 | met on the schematic |
-| Hysteresis at the tap in every mismatch sample | at least 5 | 5.0055 | mV | ss_cold sample 5 | 5.0055 | 9.9341 | met on the schematic |
-| Hysteresis at the tap in every mismatch sample | at most 10 | 9.9341 | mV | ff_hot sample 11 | 5.0055 | 9.9341 | met on the schematic |
-| Rising trip less VREF at the tap, mean plus 3 sigma (40 mV at VPP) | at most 8 | 6.601 | mV | ss_cold, 3sigma of 20 samples | -6.5724 | 6.601 | met on the schematic |
-| Rising trip less VREF at the tap, mean less 3 sigma (40 mV at VPP) | at least -8 | -6.5724 | mV | ff_hot, 3sigma of 20 samples | -6.5724 | 6.601 | met on the schematic |
-| Substrate current through the transfer PMOS drains' vertical PNP with the supply up and EN low | at most 10 | 7.1258 | nA | ff_hot iload=1u | 0.056685 | 7.1258 | met on the schematic |
+| Enable to VPP at 4.75 V with the vertical PNP at each transfer PMOS drain | at most 200 | 83.704 | us | ss_cold iload=1u | 52.609 | 83.704 | met on the schematic |
+| Largest voltage across two terminals of a 1.8 V device, 0.1 V inside the highest supply | at most 1.88 | 1.7119 | V | ff_hot | 1.2298 | 1.7119 | met on the schematic |
+| VPP highest in regulation over mismatch, mean plus 3 sigma | at most 5.2 | 5.0867 | V | tt iload=1u, 3sigma of 20 samples | 4.9699 | 5.0867 | met on the schematic |
+| VPP lowest in regulation over mismatch, mean less 3 sigma | at least 4.8 | 4.9006 | V | tt iload=1u, 3sigma of 20 samples | 4.9006 | 5.0213 | met on the schematic |
+| Detector current from VDD in regulation with 1 uA load | at most 0.6 | 0.56287 | uA | tt iload=1u | 0.56287 | 0.56287 | met on the schematic |
+| Current drawn from VPP by the detector and hvcore with no rail load | at least 100 | 244.72 | nA | ss_cold iload=0 | 244.72 | 244.72 | met on the schematic |
+| Comparator decision at 7 mV of tap overdrive, tap rising, in every mismatch sample | at most 200 | 147.6 | ns | ss_cold sample 17 | 41.7 | 147.6 | met on the schematic |
+| Hysteresis at the tap in every mismatch sample | at least 5 | 7.2115 | mV | ff_hot sample 18 | 7.2115 | 7.6343 | met on the schematic |
+| Hysteresis at the tap in every mismatch sample | at most 10 | 7.6343 | mV | tt sample 14 | 7.2115 | 7.6343 | met on the schematic |
+| Rising trip less VREF at the tap, mean plus 3 sigma (40 mV at VPP) | at most 8 | 5.3405 | mV | tt, 3sigma of 20 samples | -5.7326 | 5.3405 | met on the schematic |
+| Rising trip less VREF at the tap, mean less 3 sigma (40 mV at VPP) | at least -8 | -5.7326 | mV | ff_hot, 3sigma of 20 samples | -5.7326 | 5.3405 | met on the schematic |
+| Hysteresis at the tap over mismatch, mean less 3 sigma | at least 5 | 7.1723 | mV | ff_hot, 3sigma of 20 samples | 7.1723 | 7.6872 | met on the schematic |
+| Hysteresis at the tap over mismatch, mean plus 3 sigma | at most 10 | 7.6872 | mV | ff_hot, 3sigma of 20 samples | 7.1723 | 7.6872 | met on the schematic |
+| Rising trip less VREF at the tap, mean plus 3 sigma (30 mV at VPP) | at most 6 | 5.3405 | mV | tt, 3sigma of 20 samples | -5.7326 | 5.3405 | met on the schematic |
+| Rising trip less VREF at the tap, mean less 3 sigma (30 mV at VPP) | at least -6 | -5.7326 | mV | ff_hot, 3sigma of 20 samples | -5.7326 | 5.3405 | met on the schematic |
+| Substrate current through the transfer PMOS drains' vertical PNP with the supply up and EN low | at most 10 | 7.1534 | nA | ff_hot iload=1u | 0.056689 | 7.1534 | met on the schematic |
+| Supply at which the lockout releases the pump, rising at 1 mV/us, in every mismatch sample | at most 1.6 | 1.5728 | V | ff_hot sample 6 | 1.546 | 1.5728 | met on the schematic |
+| Supply at which the lockout parks the pump, falling at 1 mV/us, in every mismatch sample | at least 1.46 | 1.4799 | V | ss_cold sample 2 | 1.4799 | 1.5148 | met on the schematic |
+| Gated enable, highest while the supply rises from 0.9 to 1.45 V slowly and from 0 to 1.45 V in 10 us | at most 0.3 | 0.10279 | V | ss_cold | 0.0306 | 0.10279 | met on the schematic |
+| Lockout current from VDD at 1.8 V | at most 0.15 | 0.13459 | uA | tt | 0.13459 | 0.13459 | met on the schematic |
+| VPP highest with EN high and the supply stepped from the corner's level to vhold, rail in regulation | at most 5.25 | 5.0361 | V | ff_hot settled=1 vhold=1.45 | 5 | 5.0361 | met on the schematic |
+| VPP highest with EN high and the supply stepped into the band between the lockout's engage point and the detector's supply floor | at most 5.25 | 5.0361 | V | ff_hot settled=1 vhold=1.52 | 5 | 5.0361 | met on the schematic |
+| VPP highest with EN high and the supply ramped from 0 to vhold in 10 us, rail discharged | at most 5.25 | 4.9601 | V | ss_cold settled=0 vhold=1.55 | 0.49762 | 4.9601 | met on the schematic |
 <!-- end of rows -->

@@ -40,22 +40,17 @@ delete all
 let vddv = vecmax(v(vdd))
 let half = vddv / 2
 let need = 5
-let falls = 0
-let look = 90e-6
-while look lt 100e-6
-  let low = v(pens) lt $&half
-  let points = length(low)
-  let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
-  if falls lt need
-    stop when time > $&look
-    resume
-    delete all
-  end
-  let look = look + 30e-6
-end
 let low = v(pens) lt $&half
 let points = length(low)
 let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
+if falls lt need
+  stop when time > 90u
+  resume
+  delete all
+  let low = v(pens) lt $&half
+  let points = length(low)
+  let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
+end
 if falls lt need
   resume
   let low = v(pens) lt $&half

@@ -46,16 +46,16 @@ let vddv = vecmax(v(vdd))
 meas tran t_up when v(vpp)=4.75 rise=1
 let t_vpp_us = (t_up - 2e-6) * 1e6
 print t_vpp_us
+let tedge = 150e-6
 
 * Stop with an error when VPP comes up after the first edge, because the edges and the output match are
 * then judged during start-up; the bench holds start-up to 148 us, tighter than its 200 us limit.
-if t_up ge 150e-6
+if t_up ge tedge
   echo "error: VPP reached 4.75 V at $&t_up s, after the first input edge at 150 us"
   quit 1
 end
 
 * output against the held input from 4.75 V to the first edge
-let tedge = 150e-6
 let high = v(out) gt 0.5 * v(vpp)
 let want = v(in) gt 0.5 * vddv
 let late = (time gt t_up) * (time lt tedge)

@@ -16,6 +16,13 @@ def run_folder(root, bench, case, seconds, start="run.sp", end="run.log"):
     os.utime(folder / end, (1000.0 + seconds, 1000.0 + seconds))
 
 
+def bare_case(root, bench, name):
+    """Make a case folder under spec/ that holds only the named file."""
+    folder = root / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / name).write_text("")
+
+
 def fault_folder(root, seconds):
     """Make a planted fault's folder whose run log was written `seconds` after its patch."""
     fault = root / "faults" / "slip"
@@ -84,9 +91,7 @@ def test_fault_simulations_add_up(tmp_path):
 
 def test_unfinished_run_fails(tmp_path):
     print("a run with no log")
-    folder = tmp_path / "spec" / "system" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* deck\n")
+    bare_case(tmp_path, "system", "run.sp")
     result = run(tmp_path)
     assert result.returncode == 1
     assert "run.log is missing" in result.stderr
@@ -105,9 +110,7 @@ def test_missing_folder_fails(tmp_path):
 
 def test_folder_of_neither_kind_fails(tmp_path):
     print("a case folder with no deck and no command")
-    folder = tmp_path / "spec" / "flow" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "flow.log").write_text("")
+    bare_case(tmp_path, "flow", "flow.log")
     result = run(tmp_path)
     assert result.returncode == 1
     assert "neither run.sp nor command.log.cmd" in result.stderr

@@ -108,14 +108,17 @@ test: rtl layout unit
 	  signoff run $$config || exit 1; \
 	done
 
-# Block benches at the crossings of the ranges, outside CI; results in build/signoff/crossings
-crossings:
-	signoff run crossings/crossings.toml
+# Block benches at the crossings of the ranges, outside CI; results in build/signoff/crossings and
+# build/signoff/refresh (the refresh write, the power-up and the skewed processes)
+crossings: rtl layout
+	signoff run crossings/crossings.toml; status=$$?; \
+	signoff run crossings/refresh.toml || status=1; \
+	exit $$status
 
 # Mismatch rows with two more draws of samples, outside CI; tables in doc/mismatch_seeds.md
 # Every seed is recorded, also when a row misses, so the status of each run is kept beside its table.
 SEEDS := 2 3
-SEED_BENCHES := regulation lsdelay refresh_sweep detector_block lockout_block
+SEED_BENCHES := regulation lsdelay refresh_sweep refresh_write detector_block lockout_block
 SEED_JOBS ?=
 
 seeds: rtl layout

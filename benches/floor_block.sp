@@ -11,6 +11,10 @@ XCres vpp 0 sky130_fd_pr__cap_mim_m3_1 w=222 l=222
 .ic v(vpp)={vpp}
 Vmeas vpp vppcore 0
 
+* Start the floor at the widest gap and the latch as the low input sets it (node A low). From an
+* operating point the latch can come up wrong, and a wrong latch draws its crowbar current every period.
+.ic v(ibf)={vpp-2.4} v(xdut.a)={vpp-2.4} v(xdut.b)={vpp}
+
 * bias cell, its floor bleed out of IBF through an ammeter
 Xbias vdd 0 vdd ibfb bias
 Vibf ibf ibfb 0

@@ -626,3 +626,85 @@ power-up with VPP already at 5.1 V and at 0.12 V with VREF 20 us late; the loop 
 gain below one; the start decision through the halved sink took 211.8 ns at ss_cold (about 2 mV more droop
 with 1 uA; the sink has since been quartered); the lockout's divider runs as one device each spread as their units do. Not checked by the reviewer:
 mismatch of the changed stage, the kit's R and C corners, and the hold and refresh-sweep steps away from tt.
+
+Review of the refresh that writes
+---------------------------------
+
+The knocked-over latch of the margins work's review (K6) and the level shifter with pulsed pull-ups, with the
+specification and the changed section of :doc:`architecture <architecture>`, were given to a reviewer who had no
+part in the change. It worked with its own ngspice decks and `signoff sim` runs on a scratch copy, on the schematic
+and on the extracted core, part of the time on an earlier cut with 6 um pull-ups on 8 x 8 um capacitors whose
+plates were inverters. Figures in the last column are from runs on the landed core, extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and figure
+   * - K6
+     - A latch knocked over against a static IN stayed wrong at every refresh edge (OUT floating, or up to 55 uA
+       through the driver).
+     - serious
+     - Each pulse also kicks a PMOS pull-up on the other node.
+     - refresh_write rows.
+   * - M1
+     - With VDD and EN up and VPP rising from 0 V, the pull-up ties, biased from VFLOOR, stayed off. Both
+       pull-ups came on, the latch NMOS lifted VFLOOR to within 0.58 V of VPP, and the latch held at zero span;
+       each refresh then kicked a tie gate to -1.18 V, 6.18 V across the pull-up.
+     - fatal
+     - The ties are biased from VDD. New bench powerup_core with own rows at every corner and crossing.
+     - powerup_core at tt, ss_cold and ff_hot: latch span 1.73 to 2.32 V, OUT within 0.2 mV of its rail. With
+       the ties' gates moved back to VFLOOR in the extracted netlist (tt): span 0, OUT 4.89 V off after the input
+       flip.
+   * - M2
+     - At sf, -20 C, 1.62 V the refresh did not write on the extracted core (6 um pull-ups), and 9 of 30
+       mismatch samples failed on the schematic. The weak, current-limited pull-down there faces the fast latch
+       PMOS.
+     - serious
+     - Pull-ups of 14 um on 12 x 12 um capacitors. refresh_write at 15 crossings, a mismatch row at ss_cold in
+       CI and 20 mismatch samples at sf, ss and ff cold outside it.
+     - `make crossings` (refresh): every refresh_write row met at all 15 crossings (latch span at least
+       1.55 V), and every one of the 40 samples at each of sf, ss and ff cold written (at least 1.85 V). CI:
+       refresh_write_latch_mismatch.
+   * - M3
+     - A rising edge inside a refresh pulse took 15.6 ns at ss_cold (own rows 10 ns and 1.2). The kick, driven
+       by an inverter on the pull-down gate, still held node B up while its plate fell.
+     - serious
+     - Each plate is a NAND of the pulse and the input level, releasing the kick one gate ahead of the plates;
+       the EN NAND and INT inverter drive the added load.
+     - lsdelay at ss_cold: 6.83 and 7.35 ns, ratio 1.08; refresh_sweep 7.62 ns. At ss_cold with low R and C
+       (crossings): 7.00 and 7.45 ns.
+   * - M4
+     - The forced-wrong bench's OUT row passed with the latch still wrong (OUT held at 0.27 V, or floating at
+       VPP); the crossings, ff cold with high R and C, fs and a planted fault were missing.
+     - minor
+     - Rows on the latch span and the VPP current beside OUT; the crossings run; the planted fault
+       refresh_plates_phase.
+     - The fault alone at tt: latch span -1.88 V, 43.4 uA.
+   * - M5
+     - hvcore's VDD power rose by more than the 0.05 uW that the plan allows the write.
+     - minor
+     - None in the circuit: the kick is charge from VDD, and the shorter refresh draws less from VPP. The
+       pending list keeps the budget as missed.
+     - power_split at tt, 1 uA: hvcore 1.02 uW from VDD (0.78 uW before), 0.59 uW from VPP (0.99 uW); total
+       14.28 uW (15.60 uW).
+   * - M6
+     - At sf, -20 C, 1.62 V a rising edge inside the refresh pulse took up to 20.4 ns in 3 of 20 samples on the
+       earlier cut (22.7 ns on the core before the change), over the specification's 20 ns; at nominal it took
+       11.7 ns with 7 x 7 um coupling capacitors, over the own 10 ns and 1.2 rows.
+     - serious
+     - Coupling capacitors of 8 x 8 um, against the pull-up drains on the latch nodes; own delay rows at sf and fs
+       in the crossings run.
+     - `make crossings` (refresh) at sf: lsdelay 6.63 and 6.84 ns, ratio 1.04; refresh_sweep 7.36 ns. Mismatch at
+       that crossing not run for the delay.
+
+Checked by the reviewer and not faults: every forced-wrong case written at 320 crossings on the schematic and at
+ff, -20 C, 1.98 V with high R and C, fs cold and ss_cold with low R and C on the extracted core; the refresh charge
+(0.12 to 0.15 pC); the hold at 85 C (at most 2.69 nA); the latch nodes on the forced-wrong bench (at most 5.28 V at
+VPP 5.25 V) and the tie gates' rebound (at most 0.15 V over VPP); the whole circuit at tt with a 1 us and a
+100 us supply ramp. Not checked by the reviewer: EN held low, the stress, test-code and system benches away from
+tt, and the model.

@@ -21,12 +21,14 @@ foreach {name w l} {
     pmos_w1_l0p5    1    0.5
     pmos_w2_l0p5    2    0.5
     pmos_w4_l0p5    4    0.5
+    pmos_w14_l0p5   14   0.5
     pmos_w0p42_l3   0.42 3
     pmos_w0p42_l1   0.42 1
     pmos_w0p42_l0p5 0.42 0.5
     pmos_w2_l0p7    2    0.7
     pmos_w8_l4      8    4
     pmos_w0p42_l20  0.42 20
+    pmos_w0p42_l10  0.42 10
 } {
     emit $name sky130_fd_pr__pfet_g5v0d10v5 [list w $w l $l botc 0]
 }
@@ -34,6 +36,7 @@ foreach {name w l} {
 # HV NMOS
 foreach {name w l} {
     nmos_w0p84_l0p5 0.84 0.5
+    nmos_w1p68_l0p5 1.68 0.5
     nmos_w1_l0p5    1    0.5
     nmos_w2_l0p5    2    0.5
     nmos_w0p42_l0p5 0.42 0.5
@@ -48,12 +51,14 @@ foreach {name w l} {
 
 # MIM squares
 foreach {name side} {
+    mim_3      3
     mim_4      4
     mim_5      5
     mim_5p5    5.5
     mim_6      6
     mim_7      7
     mim_8      8
+    mim_12     12
     mim_16p665 16.665
 } {
     emit $name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]

@@ -330,8 +330,29 @@ class Well:
             top.shapes(lay).insert(region)
 
 
+class Space:
+    """Empty room in a band, so that a net dropped from a higher band lands clear of the pins below."""
+
+    kind = "space"
+    name = None
+    body = None
+
+    def __init__(self, width):
+        self.width = width
+        self.outline = db.DBox(0, 0, width, 0)
+        self.pins = []
+
+    def place(self, x, y):
+        self.outline = db.DBox(x, y, x + self.width, y)
+
+    def draw(self):
+        pass
+
+
 def gap(left, right):
     kinds = {left.kind, right.kind}
+    if "space" in kinds:
+        return GAP_WELLS / 2
     if kinds == {"pmos", "well"} and left.body == right.body:
         return 0.0
     if "well" in kinds:
@@ -346,7 +367,7 @@ class Band:
 
     def __init__(self, name, entries, split=None, axis_after=None, centre=None):
         self.name = name
-        self.items = [entry if isinstance(entry, Well) else Item(entry) for entry in entries]
+        self.items = [entry if isinstance(entry, (Well, Space)) else Item(entry) for entry in entries]
         self.split = split or {}
         self.axis_after = axis_after
         self.centre = centre

@@ -2,10 +2,10 @@
 import os
 
 import flow
-from flow import Band, Well
+from flow import Band, Space, Well
 
 OUTPUT = os.environ.get("LAYOUT_GDS", "build/gds/hvcore.gds")
-COUPLING = "mim_7"
+COUPLING = "mim_8"
 
 PORTS = "VDD VSS VPP VDDDRV VPPDRV CLK EN IN IBF OUT".split()
 SUPPLIES = "VDD VDDDRV VPP VPPDRV IBF VSS".split()
@@ -13,7 +13,7 @@ SUPPLIES = "VDD VDDDRV VPP VPPDRV IBF VSS".split()
 # Lowest tracks first: the latch halves, then the plate and input nets
 ORDER = ["A@L", "B@R", "B@L", "A@R", "SA", "SB", "PA", "PB", "GA", "GB", "INTX", "INT"]
 MIRRORED = [("Rpd1", "Rpd2"), ("Mpd1", "Mpd2"), ("Ca", "Cb"), ("Mla1", "Mla2"), ("Mla3", "Mla4"),
-            ("Mg2", "Mgd2"), ("Mg1", "Mgd1"), ("Mup", "Mupd")]
+            ("Mg2", "Mgd2"), ("Mg1", "Mgd1"), ("Mup", "Mupd"), ("Mua", "Mub"), ("Mta", "Mtb"), ("Cua", "Cub")]
 
 # MOS: cell, source, gate, drain, body. Resistor: cell, end, end, body.
 # Capacitor: unit cell, top plate, bottom plate, units across, units up.
@@ -54,10 +54,10 @@ CLOCK = [
     ("Mck4", "nmos_w0p42_l0p5", "VSS", "CLKN", "CLKB", "VSS"),
     ("Mdc1", "pmos_w0p42_l1", "VDD", "CLKN", "DC1", "VDD"),
     ("Mdc2", "nmos_w0p42_l2", "VSS", "CLKN", "DC1", "VSS"),
-    ("Cdc1", "mim_4", "DC1", "VSS", 1, 1),
+    ("Cdc1", "mim_3", "DC1", "VSS", 1, 1),
     ("Mdc3", "pmos_w0p42_l1", "VDD", "DC1", "CLKDN", "VDD"),
     ("Mdc4", "nmos_w0p42_l2", "VSS", "DC1", "CLKDN", "VSS"),
-    ("Cdc2", "mim_4", "CLKDN", "VSS", 1, 1),
+    ("Cdc2", "mim_3", "CLKDN", "VSS", 1, 1),
     ("Mrf1", "pmos_w1_l0p5", "VDD", "CLKB", "RN", "VDD"),
     ("Mrf2", "pmos_w1_l0p5", "VDD", "CLKDN", "RN", "VDD"),
     ("Mrf3", "nmos_w0p84_l0p5", "RF1", "CLKB", "RN", "VSS"),
@@ -70,10 +70,10 @@ INPUT = [
     ("Msa2", "pmos_w1_l0p5", "VDD", "INTDN", "YA", "VDD"),
     ("Msa3", "nmos_w0p84_l0p5", "SA1", "RN", "YA", "VSS"),
     ("Msa4", "nmos_w0p84_l0p5", "VSS", "INTDN", "SA1", "VSS"),
-    ("Men1", "pmos_w1_l0p5", "VDD", "IN", "INTN", "VDD"),
-    ("Men2", "pmos_w1_l0p5", "VDD", "EN", "INTN", "VDD"),
-    ("Men3", "nmos_w0p84_l0p5", "EN1", "IN", "INTN", "VSS"),
-    ("Men4", "nmos_w0p84_l0p5", "VSS", "EN", "EN1", "VSS"),
+    ("Men1", "pmos_w2_l0p5", "VDD", "IN", "INTN", "VDD"),
+    ("Men2", "pmos_w2_l0p5", "VDD", "EN", "INTN", "VDD"),
+    ("Men3", "nmos_w1p68_l0p5", "EN1", "IN", "INTN", "VSS"),
+    ("Men4", "nmos_w1p68_l0p5", "VSS", "EN", "EN1", "VSS"),
     ("Cdi1", "mim_4", "DI1", "VSS", 1, 1),
     ("Mdi3", "pmos_w0p42_l1", "VDD", "DI1", "INTD", "VDD"),
     ("Mdi4", "nmos_w0p42_l2", "VSS", "DI1", "INTD", "VSS"),
@@ -87,11 +87,16 @@ INPUT = [
 ]
 
 # Plate drivers and pull-down gate drivers either side of the input inverters, so that INTX and INT
-# stay short and GA and GB fall within a few ns of the plate edge. The INTN half of the GB NOR sits
+# stay short and GA and GB fall within a few ns of the plate edge. Each pull-up plate NAND is split: its
+# pulse half sits beside its pull-down gate's driver at the outer end, its input half beside the input
+# inverters, so INT and INTN stay short. The INTN half of the GB NOR sits
 # beside the INT inverter: placed with the rest of the NOR, it drew INTN's riser to the right and its
 # track across the input band, which slowed every edge by 1 to 2 ns at ss_cold.
-# The GAN NAND's two NMOS sit side by side, which leaves a gap for GA's drop from Mpd1.
+# The GAN NAND's two NMOS sit side by side, which leaves a gap for GA's drop from Mpd1. Two spaces of 0.4 um
+# keep the drops of GA, GB and the pull-up plates clear of the pins below them.
 DRIVERS = [
+    ("Mqb1", "pmos_w2_l0p5", "VDD", "GA", "QB", "VDD"),
+    ("Mqb2", "nmos_w2_l0p5", "QB1", "GA", "QB", "VSS"),
     ("Mdi2", "nmos_w0p42_l2", "VSS", "INT", "DI1", "VSS"),
     ("Mdi1", "pmos_w0p42_l1", "VDD", "INT", "DI1", "VDD"),
     ("Msa12", "nmos_w1_l0p5", "VSS", "INT", "GA", "VSS"),
@@ -104,12 +109,18 @@ DRIVERS = [
     ("Msa5", "pmos_w1_l0p5", "VDD", "INTX", "GAN", "VDD"),
     ("Mpa2", "nmos_w2_l0p5", "VSS", "INTX", "PA", "VSS"),
     ("Mpa1", "pmos_w4_l0p5", "VDD", "INTX", "PA", "VDD"),
+    ("Mqa3", "pmos_w2_l0p5", "VDD", "INT", "QA", "VDD"),
+    Space(0.4),
+    ("Mqa4", "nmos_w2_l0p5", "VSS", "INT", "QA1", "VSS"),
     ("Min4", "nmos_w1_l0p5", "VSS", "INT", "INTX", "VSS"),
     ("Min3", "pmos_w2_l0p5", "VDD", "INT", "INTX", "VDD"),
-    ("~Min1", "pmos_w2_l0p5", "VDD", "INTN", "INT", "VDD"),
-    ("~Min2", "nmos_w1_l0p5", "VSS", "INTN", "INT", "VSS"),
+    ("~Min1", "pmos_w4_l0p5", "VDD", "INTN", "INT", "VDD"),
+    ("~Min2", "nmos_w2_l0p5", "VSS", "INTN", "INT", "VSS"),
     ("~Msb12", "nmos_w1_l0p5", "VSS", "INTN", "GB", "VSS"),
+    Space(0.4),
     ("~Msb11", "pmos_w1_l0p5", "VDD", "INTN", "SB3", "VDD"),
+    ("~Mqb3", "pmos_w2_l0p5", "VDD", "INTN", "QB", "VDD"),
+    ("~Mqb4", "nmos_w2_l0p5", "VSS", "INTN", "QB1", "VSS"),
     ("~Mpb1", "pmos_w4_l0p5", "VDD", "INT", "PB", "VDD"),
     ("~Mpb2", "nmos_w2_l0p5", "VSS", "INT", "PB", "VSS"),
     ("~Msb5", "pmos_w1_l0p5", "VDD", "INT", "GBN", "VDD"),
@@ -120,12 +131,19 @@ DRIVERS = [
     ("~Msb10", "nmos_w0p42_l0p5", "VSS", "GBN", "GB", "VSS"),
     ("Mnd1", "pmos_w2_l0p5", "VDDDRV", "INT", "ND1", "VDDDRV"),
     ("Mnd3", "nmos_w0p84_l0p5", "VSS", "INT", "ND", "VSS"),
+    ("~Mqa2", "nmos_w2_l0p5", "QA1", "GB", "QA", "VSS"),
+    ("~Mqa1", "pmos_w2_l0p5", "VDD", "GB", "QA", "VDD"),
 ]
 
 # Latch, pull-downs, resistors and coupling capacitors, mirrored about the middle of the VFLOOR well.
 # The output pull-up and its gate inverter sit on the left, on node A, with the inverter's NMOS in a
-# VFLOOR well of its own. Their mirror image on the right loads node B alike.
+# VFLOOR well of its own. Their mirror image on the right loads node B alike. The pulsed pull-ups with
+# their gate capacitors and ties sit outermost, just beyond node A's and B's far ends, so that the latch
+# nodes' tracks grow by one device each.
 CORE = [
+    ("Mta", "pmos_w0p42_l10", "VPP", "VDD", "UA", "VPP"),
+    ("Cua", "mim_12", "UA", "QA", 1, 1),
+    ("Mua", "pmos_w14_l0p5", "VPP", "UA", "A", "VPP"),
     ("Mup", "pmos_w1_l0p5", "VPPDRV", "G", "OUT", "VPPDRV"),
     ("Mg1", "pmos_w0p42_l0p5", "VPPDRV", "A", "G", "VPPDRV"),
     Well([("Mg2", "nmos_w0p42_l2", "IBF", "A", "G", "IBF")], "VPPDRV"),
@@ -142,6 +160,9 @@ CORE = [
     Well([("~Mgd2", "nmos_w0p42_l2", "IBF", "B", "GD", "IBF")], "VPPDRV"),
     ("~Mgd1", "pmos_w0p42_l0p5", "VPPDRV", "B", "GD", "VPPDRV"),
     ("~Mupd", "pmos_w1_l0p5", "VPPDRV", "GD", "VPPDRV", "VPPDRV"),
+    ("~Mub", "pmos_w14_l0p5", "VPP", "UB", "B", "VPP"),
+    ("~Cub", "mim_12", "UB", "QB", 1, 1),
+    ("~Mtb", "pmos_w0p42_l10", "VPP", "VDD", "UB", "VPP"),
 ]
 
 bands = [
@@ -157,7 +178,7 @@ bands = [
 # Take each plate and each pull-down gate straight down to its driver's track
 core = bands[-1]
 for item in core.items:
-    if getattr(item, "name", None) in ("Ca", "Cb", "Mpd1", "Mpd2"):
+    if getattr(item, "name", None) in ("Ca", "Cb", "Cua", "Cub", "Mpd1", "Mpd2"):
         item.drop = (item.nets[1], len(bands) - 2)
 
 flow.build("hvcore", bands, PORTS, ORDER, SUPPLIES)

@@ -30,26 +30,42 @@ supply), its tail, and the bias core (with a start-up whose current is limited).
 a 1.62 V gate still has 0.5 to 0.8 V of overdrive. The level shifter's delay budget is taken at ss_cold with
 these devices.
 
-## Level shifter: armed plates, pulsed pull-downs
+## Level shifter: armed plates, pulsed pull-downs and pull-ups
 
 The coupling capacitors' low plates are held at IN and its complement by g5v0d10v5 inverters. Each input edge
 moves both plates at once and kicks both latch nodes in opposite directions, toward the new state. The plates
 never rest in a position that cannot serve the next edge, so there are only two coupling capacitors and the
 ratio Cc/(Cc + Cnode) stays at 0.75 or more.
 
-A pair of g5v0d10v5 NMOS pull-downs acts on the latch nodes. Each is pulsed for about 20 ns on the node that must
-be low (node A when IN is 0, node B when IN is 1): at each rising CLK edge, to re-send the level, and at every
-input edge, so that no edge depends on the kick alone. An input edge ends a running refresh pulse and starts the
-pulse for the new state. Each pull-down's current is limited to 5 to 10 uA by a series device biased from the
-reference, so it holds over the corners, and the latch PMOS is made long enough to source less than half of it
-at ss_cold. A wrong latch then flips, and the low node stays within about 0.3 V of VFLOOR. The OUT pull-down is
+A pair of g5v0d10v5 NMOS pull-downs acts on the latch nodes. Each is pulsed on the node that must be low (node A
+when IN is 0, node B when IN is 1): for about 17 ns at every input edge, so that no edge depends on the kick
+alone, and for about 0.6 of that at each rising CLK edge, to re-send the level. The refresh is shorter than the
+edge pulse, because with the pull-ups it writes well within it, and the pull-down draws that much less from the
+floor each period. An input edge ends a running refresh pulse and starts the pulse for the new state. Each
+pull-down's current is limited to 10 to 25 uA by a 50 kohm res_xhigh_po source resistor. The OUT pull-down is
 timed from the edge pulse.
 
-When the latch is already right, the pulse draws its charge from VFLOOR through the latch's on NMOS, and the diode
-stack returns it from VPP. That charge is the floor's sink, stronger than the bleed, so VFLOOR returns within 1 us
-after a flip. It is also a load on VPP, budgeted at 0.3 pC or less per refresh at every corner (0.3 uA at 1 MHz,
-about 1.5 uA from VDD through the pump). The datasheet states the highest input rate for which the gap recovers
-between edges. The lsdelay bench steps the input edge through the refresh pulse.
+Each pulse also drives a pull-up on the other node, so that a wrong latch is pulled both ways at once. A 14 um
+g5v0d10v5 PMOS runs from VPP to each latch node. Its gate rests at VPP through a 10 um long PMOS biased from VDD,
+and a 12 x 12 um MIM kicks it down by about 0.85 VDD from a NAND of the opposite pull-down gate and the input
+level. The NAND releases the kick one gate ahead of the coupling plates when an input edge cuts a pulse, so the
+pull-up never holds up a node that its plate is kicking down. The pull-up is sized for sf, -20 C, 1.62 V, where
+the current-limited pull-down is weakest against the latch PMOS and the kick is least above the PMOS threshold.
+A node already at VPP carries no current through its pull-up and is never lifted above VPP, and the gate's
+rebound after the pulse only turns the PMOS off harder. A right latch therefore pays the kick's charge from VDD
+and nothing from VPP. The tie is biased from VDD, not from VFLOOR: VFLOOR follows VPP while a pull-up is on, so a
+tie biased from it could leave both pull-ups on at power-up with the latch stuck between its states.
+
+The refresh_write bench knocks the latch over between two CLK edges at VPP 4.75 and 5.25 V with IN low and high,
+and the powerup_core bench raises VPP from 0 V with VDD and EN already up. The crossings of supply and
+temperature with tt, ss and ff, fs and sf at -20 C, and 20 mismatch samples at sf, ss and ff cold are recorded
+with `make crossings`.
+
+When the latch is already right, the pull-down's pulse draws its charge from VFLOOR through the latch's on NMOS,
+and the diode stack returns it from VPP. That charge is the floor's sink, stronger than the bleed, so VFLOOR
+returns within 1 us after a flip. It is also a load on VPP, budgeted at 0.3 pC or less per refresh at every corner
+(0.3 uA at 1 MHz, about 1.5 uA from VDD through the pump). The datasheet states the highest input rate for which
+the gap recovers between edges. The refresh sweep steps the input edge through the refresh pulse.
 
 ## Test code in half cycles
 

@@ -241,7 +241,45 @@ read 28% low over the first two cycles. The lsdelay and refresh-sweep decks star
 VPP, above the widest gap at any corner, and the floor diodes settle the gap within about 1 mV in three input
 cycles.
 
+**Refresh that did not write.** A latch knocked over against a static input stayed wrong at every refresh edge
+(refresh_write on the extracted core: latch span -2.16 to -1.56 V at tt, ss_cold and ff_hot, up to 55 uA from VPP
+with IN low). The refresh pulled only the node that had to go low, and its 50 kohm source held it to 10 to 25 uA:
+in one pulse that node reached only about VFLOOR, while the other node, lifted only by its long latch PMOS, rose by
+about 0.15 V, and the latch restored itself once the pulse ended. Each pulse now also kicks the gate of a PMOS
+pull-up on the other node.
+
+**Pull-up held across an input edge.** With the pull-up's plate driven by an inverter on the opposite pull-down
+gate, a rising input inside a refresh pulse took 15.6 ns at ss_cold (lsdelay, VPP 5.25 V). The kick ended one gate
+after GA, so node B's pull-up was still on while PB kicked node B down. Each plate is now a NAND of the pulse and the
+input level, which releases the kick one gate ahead of the plates.
+
+**Input gate under the plate NANDs.** The NANDs' input halves loaded INT and INTN, and the minimum EN NAND then took
+every edge at ss_cold from 8.2 to 10.3 ns (lsdelay). The EN NAND is now twice minimum and the INT inverter four
+times, which gives 6.8 and 7.4 ns.
+
+**Pull-up too weak at sf.** With 6 um pull-ups on 8 x 8 um capacitors the refresh did not write at sf, -20 C,
+1.62 V (refresh_write, all four cases). There the current-limited pull-down is weakest against the fast latch PMOS.
+10 um on 10 x 10 um wrote at nominal, but 10 of 40 mismatch samples there kept a wrong latch with IN high. 14 um on
+12 x 12 um writes in all 40 (`signoff sim crossings/refresh.toml refresh_write --corner sf_1v62_m20 --samples 20`).
+
+**Kick short after the pull-up drains.** The pull-ups' drains added about 10 fF to each latch node, and with
+7 x 7 um coupling capacitors a rising edge inside a refresh pulse at ss, -20 C, 1.62 V with low R and C left node A
+at 4.11 V against node B at 4.17 V after the kick, so the edge took 13.3 ns (crossings, lsdelay). At sf, -20 C,
+1.62 V every rising edge took 11.7 ns. The coupling capacitors are now 8 x 8 um, which gives 7.0 and 6.6 ns.
+
+**Pull-up ties at power-up.** Ties biased from VFLOOR stayed off when VPP rose from 0 V with VDD already up. Both
+gates lagged VPP, both pull-ups came on, the latch NMOS lifted VFLOOR to within 0.6 V of VPP, and the latch never
+came right: latch span 0 and OUT 4.89 V from its rail after an input flip (powerup_core at tt on the extracted core
+with the ties' gates moved to VFLOOR). The ties are now biased from VDD.
+
 ## Benches
+
+**False state in the forced-wrong bench.** With its supplies up at the operating point, the refresh_write deck put
+lshift's pull-down source SB at 1101 V at ff, -20 C, 1.98 V (schematic), and node B then sat at 6 V. The
+refresh_write and powerup_core decks hold both sources at 0 V in the operating point.
+
+**Floor bench from a wrong latch.** floor_block at ff, -20 C, 1.98 V with low R and C came out of its operating point
+with the latch opposite to IN and read 19.5 pC a refresh. It now starts the latch as IN sets it.
 
 **Comparisons in control lines.** In ngspice `.control` lines, `<` and `>` are file redirections, so a `let` that
 compared two vectors wrote a file and left the vector undefined. Every comparison uses `lt` and `gt`.

@@ -35,6 +35,9 @@ Xuvlo vdd_uvlo 0 vref en enpump lockout
 Xclk vdd_clkgen 0 clk enpump pen ph1 ph2 pens clkgen
 Xpump vdd_pump 0 ph1 ph2 vpp_pump pump
 Xdet vdd_det 0 vpp_det vref ibc pen vppdet
+
+* Start the detector's reference divider at its ratio, as benches/refdivider.inc does for the whole circuit.
+.nodeset v(xdet.refl)={0.9925 * vref}
 Xbias vdd_bias 0 ibc ibf bias
 Xhv vdd_hv 0 vpp_hv vdd_hv vpp_hv clk en in ibf out hvcore
 

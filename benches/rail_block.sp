@@ -19,6 +19,7 @@ Cgate out 0 200f
 Iinj 0 vpp pwl(0 0 3u 0 3.01u 20u)
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
+.include benches/refdivider.inc
 
 .control
 set num_threads=1

@@ -21,6 +21,7 @@ Iload vload 0 {iload}
 Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
+.include benches/refdivider.inc
 
 * reservoir, stage inputs and flying nodes start settled
 .include benches/settled.inc

@@ -20,6 +20,7 @@ Bload vpp 0 I={iload}*tanh(v(vpp)/0.2)
 Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
+.include benches/refdivider.inc
 
 .control
 set num_threads=1

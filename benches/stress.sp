@@ -24,6 +24,7 @@ Rin ins in 1k
 Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
+.include benches/refdivider.inc
 
 .control
 set num_threads=1

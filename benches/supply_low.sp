@@ -23,6 +23,7 @@ Rin ins in 1k
 Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
+.include benches/refdivider.inc
 
 * reservoir, stage inputs and flying nodes start settled
 .include benches/settled.inc

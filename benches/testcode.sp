@@ -21,6 +21,7 @@ Iload vload 0 pwl(0 0.5u 176u 0.5u 177u 1u)
 Cgate out 0 200f
 
 Xdut vdd 0 clk en in vref vpp out pens olaboost
+.include benches/refdivider.inc
 
 * reservoir, stage inputs and flying nodes start settled
 .include benches/settled.inc

@@ -66,6 +66,8 @@ def test_deck_takes_the_corner_and_the_top_level():
     assert ".param iload=1u" in lines
     assert f".include {ROOT / 'cells' / 'olaboost.spice'}" in lines
     assert ".include cells/olaboost.spice" not in lines
+    assert f".include {ROOT / 'benches' / 'refdivider.inc'}" in lines
+    assert ".include benches/refdivider.inc" not in lines
 
 
 def test_model_start_up_of_a_flat_pump(tmp_path):

@@ -73,8 +73,10 @@ def compose_deck(bench, header, netlist, params):
     lines = Path(ROOT, "benches", bench + ".sp").read_text().splitlines()
     body = []
     for line in lines[1:]:
-        if line.strip().lower() == ".include cells/olaboost.spice":
-            line = f".include {ROOT / 'cells' / 'olaboost.spice'}"
+        words = line.split()
+        # anchor the deck's own includes at the project's root, since the deck runs in its own folder
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
+            line = f".include {ROOT / words[1]}"
         body.append(line)
     head = [lines[0], f".include {header}", f".include {netlist}",
             ".option reltol=1e-3 method=gear"]

@@ -20,7 +20,7 @@ pad. A supply lockout holds the pump parked until VDD is inside its range.
 ## Results
 
 The circuit carries the repairs of the review of the built specification and of the reviews that followed
-(`doc/design_review.rst`, E1 to E5, H1 to H5 and J1 to J5):
+(`doc/design_review.rst`, E1 to E5, H1 to H5, J1 to J5, K6 and M1 to M6):
 
 - The detector's hysteresis is a ratio of res_xhigh_po resistors on the VREF side, about 7.5 mV at the tap at every
   corner.
@@ -29,7 +29,11 @@ The circuit carries the repairs of the review of the built specification and of 
   run to 5.34 V (supply_low).
 - A supply lockout parks the pump until VDD has passed about 1.55 V.
 - The level-shifter latch is balanced, with the slower edge at most 1.08 times the faster and every edge at most
-  8.71 ns at every corner and crossing (extracted).
+  7.69 ns at every corner and crossing (extracted).
+- Each rising clock edge writes the latch to IN's level from either wrong state: every refresh pulse also kicks a
+  PMOS pull-up on the node that must be high. A latch knocked over between two clock edges is right again by the
+  next edge at every corner, at 15 crossings and over mismatch, and the core comes up right with VPP rising from
+  0 V (refresh_write and powerup_core, extracted).
 - The benches in regulation start settled, and the xhigh poly dividers are written with as few model instances as
   their matching allows.
 
@@ -98,7 +102,7 @@ has failures that are all on the pending list, `signoff/pending`, and is not sig
 | `make layout` | Draws hvcore and bias into `build/gds/` from the kit's device generators and the klayout.db scripts in `layout/` |
 | `make layout-png` | Redraws `doc/img/hvcore_layout.png` from the drawn hvcore |
 | `make flow` | Runs the test counter through the stock OpenROAD flow (ORFS in `$FLOW_HOME`) into `build/flow/` and prints its violations and worst setup and hold slack over the slow and fast corners |
-| `make crossings` | Runs the block benches at the crossings of the ranges (`crossings/crossings.toml`), outside CI |
+| `make crossings` | Runs the block benches at the crossings of the ranges (`crossings/crossings.toml`), then the refresh write, the power-up and the skewed processes at 15 crossings (`crossings/refresh.toml`), outside CI |
 | `make seeds` | Runs the benches with mismatch rows again with seeds 2 and 3, outside CI, and writes sign-off's tables into `doc/mismatch_seeds.md`; about 3.5 core-hours at the per-run costs of the CI run |
 
 `.ci/run` installs the packages that the build uses, then calls `make test` and prints the pending list. It
@@ -110,7 +114,7 @@ fails on any `SIGNOFF FAIL` or `SIGNOFF ERROR`. `make plots` and `make testcode-
 |---|---|
 | `cells/` | One SPICE subcircuit per block and the top level `olaboost`, written by hand except the pump's reservoir array, which `tools/gen_pump_caps.py` types out |
 | `layout/` | Device generation for Magic and the klayout.db scripts that draw hvcore and bias |
-| `crossings/` | The configuration of the crossings run, which CI does not run |
+| `crossings/` | The configurations of the crossings runs, which CI does not run |
 | `benches/` | Plain ngspice decks: whole-circuit benches and block benches |
 | `flow/` | The test counter's ORFS configuration and constraints, the flow script and the timing script of its corners |
 | `rtl/`, `tb/` | The test-mode counter in SystemVerilog, the real-number model in `rtl/model/`, the co-simulation wrapper and the Icarus benches (tmbench, tmreset, the model's start-up and test code) |

@@ -12,10 +12,9 @@ bias are simulated from their extracted layouts there, the other blocks from the
 | ss_cold_lowrc | ss | 1.62 V | -20 C | low |
 | ff_hot_highrc | ff | 1.98 V | 85 C | high |
 
-Every row was met at every crossing. The whole configuration ran with `make crossings` on the balanced latch and
-the lockout. The detector and lockout benches were then rerun alone on the detector with its resistor-ratio
-hysteresis (`signoff sim crossings/crossings.toml detector_block lockout_block`), and their rows below come from
-that run.
+Every row was met at every crossing. The whole configuration ran with `signoff run crossings/crossings.toml` on
+the core with the pulsed pull-ups, and the figures below come from that run. The mismatch rows of lsdelay come
+from the core before the pull-ups and were not rerun.
 
 | row | limit | ss_cold | ff_hot_lowvdd | ss_cold_lowrc | ff_hot_highrc | bench |
 |---|---|---|---|---|---|---|
@@ -31,29 +30,61 @@ that run.
 | Gated enable while the supply rises to 1.45 V | at most 0.3 V | 0.103 | 0.031 | 0.103 | 0.031 | lockout_block |
 | Bias start-up, 1 us ramp | at most 10 us | 3.55 | 1.12 | 2.36 | 1.79 | bias |
 | Floor gap recovery after a flip | at most 1 us | 0 | 0 | 0 | 0 | floor_block |
-| Charge from VPP per refresh | at most 0.3 pC | 0.234 | 0.205 | 0.240 | 0.182 | floor_block |
-| Level-shifter delay, rising input, worse VPP | at most 20 ns (own: 10 ns) | 8.16 | 5.24 | 8.28 | 3.52 | lsdelay |
-| Level-shifter delay, falling input, worse VPP | at most 20 ns (own: 10 ns) | 8.15 | 5.06 | 8.20 | 3.44 | lsdelay |
-| Slower edge over faster edge, worse VPP | at most 1.2 | 1.005 | 1.036 | 1.010 | 1.025 | lsdelay |
-| Level-shifter delay, rising input, 20 mismatch samples, VPP 4.75 V | at most 20 ns (own: 10 ns) | not run | not run | 8.59 | not run | lsdelay |
-| Level-shifter delay, falling input, 20 mismatch samples, VPP 4.75 V | at most 20 ns (own: 10 ns) | not run | not run | 8.71 | not run | lsdelay |
+| Charge from VPP per refresh | at most 0.3 pC | 0.143 | 0.129 | 0.143 | 0.117 | floor_block |
+| Level-shifter delay, rising input, worse VPP | at most 20 ns (own: 10 ns) | 6.83 | 4.54 | 7.00 | 3.06 | lsdelay |
+| Level-shifter delay, falling input, worse VPP | at most 20 ns (own: 10 ns) | 7.35 | 4.59 | 7.45 | 3.17 | lsdelay |
+| Slower edge over faster edge, worse VPP | at most 1.2 | 1.076 | 1.018 | 1.066 | 1.039 | lsdelay |
+| Level-shifter delay, rising input, 20 mismatch samples, VPP 4.75 V | at most 20 ns (own: 10 ns) | not run | not run | not rerun | not run | lsdelay |
+| Level-shifter delay, falling input, 20 mismatch samples, VPP 4.75 V | at most 20 ns (own: 10 ns) | not run | not run | not rerun | not run | lsdelay |
 | Input edges through the refresh pulse, worse VPP | at least 100 of 100 | 100 | 100 | 100 | 100 | refresh_sweep |
-| Worst delay over the refresh sweep, worse VPP | at most 20 ns (own: 10 ns) | 8.27 | 5.29 | 8.35 | 3.58 | refresh_sweep |
+| Worst delay over the refresh sweep, worse VPP | at most 20 ns (own: 10 ns) | 7.62 | 4.77 | 7.69 | 3.27 | refresh_sweep |
 
-Two figures are close to their limits. The pump's charge per clock falls to 3.72 pC with slow transistors and low R
-and C. With the 1 ms supply ramp the bias is up before the supply reaches its range, so its start-up reads 0.
+The pump's charge per clock falls to 3.72 pC with slow transistors and low R and C, close to its limit. With the
+1 ms supply ramp the bias is up before the supply reaches its range, so its start-up reads 0.
 
-The level-shifter rows come from the core with 7 x 7 um coupling capacitors. They were made with `signoff sim
-crossings/crossings.toml lsdelay --corner C` and `signoff sim crossings/crossings.toml refresh_sweep --corner C` at
-each crossing (at ss_cold_lowrc the sweep ran once for each VPP, with `--at vpp=4.75` and `--at vpp=5.25`). The
-mismatch rows come from `signoff sim crossings/crossings.toml lsdelay --corner ss_cold_lowrc --samples 20 --at
-vpp=4.75`, in which the larger of the two edges is at most 1.079 times the smaller. The floor rows were rerun on
-the same core (`signoff sim crossings/crossings.toml floor_block --corner C`). At the sign-off corners the refresh
-draws 0.196, 0.234 and 0.188 pC (floor_block at tt, ss_cold and ff_hot).
+## Refresh write and power-up
 
-With 6 x 6 um capacitors, a rising edge that arrived 31 to 36 ns after the rising CLK edge at ss_cold_lowrc, as the
-refresh pulse on node A ended, took 18.0 to 19.0 ns. The refresh had pulled node A about 50 mV below VFLOOR, and
-with the low MIM capacitance the kick left node A about 50 mV short of the middle of the gap, so the latch flipped
-on its slow PMOS. With 7 x 7 um capacitors every edge of that sweep takes 7.8 to 8.35 ns, and node A's overshoot
-above VPP after a kick is unchanged (64.7 mV at ff_hot_highrc against 68.3 mV with the smaller capacitors, lsdelay
-at VPP 4.75 V). lsdelay still places its third rising edge 33 ns after CLK, at the end of the refresh pulse.
+`crossings/refresh.toml` runs the forced-wrong bench (refresh_write) and the power-up bench (powerup_core) at the
+crossings of supply and temperature with tt, ss and ff, at fs and sf cold, and at ff, -20 C, 1.98 V with low R and
+C. It also runs lsdelay and refresh_sweep at fs and sf, the floor bench and the model at ff, -20 C, 1.98 V, and
+refresh_write over 20 mismatch samples at sf, ss and ff cold. `make crossings` runs it after
+`crossings/crossings.toml`. Slow and fast transistors are taken with high R and C, which weakens the
+pull-down against the latch.
+
+| corner | process | VDD | temperature | R and C |
+|---|---|---|---|---|
+| tt_1v62_m20, tt_1v62_85, tt_1v98_m20, tt_1v98_85 | tt | 1.62 or 1.98 V | -20 or 85 C | nominal |
+| ss_1v62_m20, ss_1v62_85, ss_1v98_m20, ss_1v98_85 | ss | 1.62 or 1.98 V | -20 or 85 C | high |
+| ff_1v62_m20, ff_1v62_85, ff_1v98_m20, ff_1v98_85 | ff | 1.62 or 1.98 V | -20 or 85 C | high |
+| ff_1v98_m20_lowrc | ff | 1.98 V | -20 C | low |
+| fs_1v98_m20 | fs | 1.98 V | -20 C | high |
+| sf_1v62_m20 | sf | 1.62 V | -20 C | high |
+
+The figures are from `signoff run crossings/refresh.toml` on the core with 8 x 8 um coupling capacitors and
+14 um pull-ups.
+
+| row | limit | worst | where | best |
+|---|---|---|---|---|
+| Latch span before the first refresh edge (the upset took) | at least 1 V | 1.594 | ff_1v98_85, IN low, VPP 5.25 V | 2.249 |
+| OUT from its rail at the second refresh edge | at most 0.5 V | 0.000007 | ff_1v98_85 | 0 |
+| Latch span at the second refresh edge | at least 1 V | 1.547 | ff_1v98_85, IN high, VPP 4.75 V | 2.148 |
+| Latch span at the second refresh edge, 20 mismatch samples at sf, ss and ff cold | at least 1 V | 1.852 | ff_1v98_m20, IN high, sample 7 | 2.163 |
+| VPP current over the last period | at most 0.3 uA | 0.187 | ss_1v62_85, IN low, VPP 5.25 V | 0.094 |
+| Highest latch node after the upset | at most 5.5 V | 5.299 | ff_1v98_m20_lowrc, VPP 5.25 V | 4.781 |
+| Latch span 2 us after VPP passes 4.75 V at power-up | at least 1 V | 1.757 | ff_1v98_85 | 2.397 |
+| OUT from its rail then | at most 0.5 V | 0.000168 | ss_1v98_85 | 0 |
+| VPP current once settled after power-up | at most 0.3 uA | 0.196 | sf_1v62_m20 | 0.126 |
+| OUT from the new rail 2 us after IN flips | at most 0.5 V | 0.000006 | ff_1v62_85 | 0 |
+| Level-shifter delay, worse edge, fs and sf | at most 20 ns (own: 10 ns) | 6.84 | sf_1v62_m20 | 3.32 |
+| Slower edge over faster edge, fs and sf | at most 1.2 | 1.038 | sf_1v62_m20 | 1.006 |
+| Worst delay over the refresh sweep, fs and sf | at most 20 ns (own: 10 ns) | 7.36 | sf_1v62_m20 | 3.45 |
+| Input edges through the refresh pulse, fs and sf | at least 100 of 100 | 100 | | 100 |
+| Charge from VPP per refresh, ff cold | at most 0.3 pC | 0.097 | ff_1v98_m20_lowrc | 0.095 |
+| Floor gap recovery after a flip, ff cold | at most 1 us | 0 | | 0 |
+| Model start-up against the transistors, ff cold | at most 15% | 17.9 | ff_1v98_m20 | 12.8 |
+
+Every row is met but the model's start-up at ff, -20 C, 1.98 V with high R and C, which is on the pending list:
+the transistors hold the pump parked for about 14 us after enable there while the bias and the detector come
+ready, and the model has no such delay. The core before the pull-ups gave 18.6% at that corner and 13.9% with low
+R and C (`signoff sim crossings/refresh.toml model` on that core, with the floor bench that starts the latch as
+IN sets it).

@@ -3,7 +3,8 @@
 Olaboost pumps the 1.8 V core supply of a SKY130 chip to a regulated 5.0 V rail (VPP) and drives the gate of a
 high-voltage switch from a 1.8 V input. The switch gate follows the input through a capacitively coupled level
 shifter whose latch sits between VPP and a floor rail about 1.8 V below it, so the level shifter draws no static
-current. Each rising clock edge re-sends the input level, so the output is defined after power-up. A test mode
+current. Each rising clock edge re-sends the input level and writes the latch to it from either wrong state, so the
+output is defined after power-up or an upset. A test mode
 counts the pump's half cycles over a 128-cycle window, so the rail's load can be read as a digital code.
 
 The high-voltage core (level shifter, floor rail and driver) and the bias reference are drawn, and their figures
@@ -59,8 +60,10 @@ reaches 4.75 V 69 us after enable at tt.
 
 The level shifter holds its coupling capacitors' low plates at IN and its complement. An input edge kicks both
 latch nodes toward the new state, and a current-limited pull-down pulse on the node that must be low finishes the
-flip. The same pulse is sent at every rising CLK edge. The output driver breaks before it makes: its pull-down
-turns on at least 40 ns after the pull-up has been commanded off.
+flip. The same pulse is sent, shorter, at every rising CLK edge. Each pulse also kicks the gate of a PMOS pull-up
+on the node that must be high, so a latch that an upset or a power-up left wrong is written back at the next
+rising CLK edge; a latch that is already right draws no current through the pull-up. The output driver breaks
+before it makes: its pull-down turns on at least 40 ns after the pull-up has been commanded off.
 
 In test mode, tmctl opens a window at the first rising PENS edge after TEST rises, adds one count for each half
 cycle in which the pump ran, and after 128 clock cycles latches half of the total as the 8-bit code. The code is
@@ -222,9 +225,10 @@ tmctl is synthesisable SystemVerilog (`rtl/tmctl.sv`). Its benches, in the same 
 ## Drawn core
 
 hvcore is drawn by `layout/hvcore.py` from device cells that Magic's kit generators write, in bands around the
-latch: 20,035 um2 (sign-off's hvcore configuration). Node B of the latch carries a dummy of the driver's input stage,
-drawn as the mirror image of the real one, so both latch nodes carry the same load. The latch pair, the pull-down pair with its resistors and the coupling
-capacitors mirror about one axis. The latch NMOS and the driver's gate NMOS sit in isolated p-wells on VFLOOR
+latch: 26,801 um2 (sign-off's hvcore configuration). Node B of the latch carries a dummy of the driver's input stage,
+drawn as the mirror image of the real one, so both latch nodes carry the same load. The latch pair, the pull-down
+pair with its resistors, the coupling capacitors and the pulsed pull-ups with their gate capacitors and ties mirror
+about one axis. The latch NMOS and the driver's gate NMOS sit in isolated p-wells on VFLOOR
 inside deep n-wells, and the floor capacitor's bottom plate is on VFLOOR. The bias reference is drawn by
 `layout/bias.py` (116.1 x 74.9 um, 8,694 um2). Both are clean in the kit's KLayout deck and in Magic's rules and
 match their schematics in LVS (sign-off's hvcore configuration, in the same CI run).

@@ -278,6 +278,13 @@ with the ties' gates moved to VFLOOR). The ties are now biased from VDD.
 lshift's pull-down source SB at 1101 V at ff, -20 C, 1.98 V (schematic), and node B then sat at 6 V. The
 refresh_write and powerup_core decks hold both sources at 0 V in the operating point.
 
+**False state of the reference divider.** The system bench at ss_cold with IN high never started the pump in
+a sign-off run: its operating point, solved with VREF up and VDD at 0 V, put the detector's reference divider
+node REFL at -10 GV, which drew 0.67 mA through VREF's 1 kohm, held VREF at 0.33 V and kept the lockout locked.
+The same deck had started at 98 us on the core before the pull-ups, so the divider's two solutions were a matter
+of the solver's path. Every deck with the whole circuit now sets REFL to the divider's ratio for the operating
+point (benches/refdivider.inc, and in power_split), and the run starts at 98.2 us.
+
 **Floor bench from a wrong latch.** floor_block at ff, -20 C, 1.98 V with low R and C came out of its operating point
 with the latch opposite to IN and read 19.5 pC a refresh. It now starts the latch as IN sets it.
 

@@ -69,11 +69,12 @@ CwOUT out 0 5f
 .control
 set num_threads=1
 save v(vpp) v(pens) v(vdd) i(VDD) i(Vload) i(Vclkgen) i(Vpump) i(Vdet) i(Vbias) i(Vhv) i(Vuvlo) i(Vpumpout) i(Vdetvpp) i(Vhvvpp)
-* run to 60 us, and on to 120 us where fewer than three PENS falls have come by then
+* run to 60 us, and on to 120 and 180 us where fewer than three PENS falls have come by then
 * A sample whose rising trip sits below 5.0 V first droops to its falling trip, which takes up to 35 us
-* with no load, so its third burst can end after 60 us.
+* with no load, so its third burst can end after 60 us. With no load at ss_cold the refresh and the
+* divider drain only about 0.15 uA, and the third fall can come after 120 us.
 stop when time > 60u
-tran 10n 120u 0 50n
+tran 10n 180u 0 50n
 delete all
 let vddv = vecmax(v(vdd))
 let half = vddv / 2
@@ -83,6 +84,14 @@ let half = vddv / 2
 let low = v(pens) lt $&half
 let points = length(low)
 let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
+if falls lt 3
+  stop when time > 120u
+  resume
+  delete all
+  let low = v(pens) lt $&half
+  let points = length(low)
+  let falls = mean(low[1,points-1] gt low[0,points-2]) * (points - 1)
+end
 if falls lt 3
   resume
   let low = v(pens) lt $&half

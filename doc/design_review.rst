@@ -690,8 +690,8 @@ plates were inverters. Figures in the last column are from runs on the landed co
      - minor
      - None in the circuit: the kick is charge from VDD, and the shorter refresh draws less from VPP. The
        pending list keeps the budget as missed.
-     - power_split at tt, 1 uA: hvcore 1.02 uW from VDD (0.78 uW before), 0.59 uW from VPP (0.99 uW); total
-       14.28 uW (15.60 uW).
+     - power_split at tt, 1 uA: hvcore 1.03 uW from VDD (0.78 uW before), 0.48 uW from VPP (0.99 uW); total
+       14.44 uW (15.60 uW).
    * - M6
      - At sf, -20 C, 1.62 V a rising edge inside the refresh pulse took up to 20.4 ns in 3 of 20 samples on the
        earlier cut (22.7 ns on the core before the change), over the specification's 20 ns; at nominal it took

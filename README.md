@@ -37,50 +37,55 @@ The circuit carries the repairs of the review of the built specification and of 
 - The benches in regulation start settled, and the xhigh poly dividers are written with as few model instances as
   their matching allows.
 
-`.ci/run` on a clean clone of this build: hvcore and olaboost both end in `SIGNOFF PASS` (67 of 67 rows, 3 of 3 planted faults caught, 69 unit tests), in 3,978 s on 8 cores with 27,715 s of user CPU. Open items are on the pending list (`signoff/pending`):
-the detector's offset, whose 3-sigma rows hold by only 0.27 mV on CI's draw of samples, the record of other draws
-(`make seeds` has not been run on this build), the CPU that CI takes, and the two later modes. The datasheet's
-table of every row is generated from that run with `make datasheet`.
+`.ci/run` on a clean clone of this build: hvcore and olaboost both end in `SIGNOFF PASS` (77 of 77 rows on olaboost and 2 of 2 on hvcore, 5 of 5 planted
+faults caught, 69 unit tests), in 1,848 s on 8 cores with 12,600 s of user CPU. Open items are on the pending list
+(`signoff/pending`): the detector's offset, whose 3-sigma rows hold by only 0.27 mV on CI's draw of samples, the
+record of other draws (`make seeds` has not been run on this build), the CPU that CI takes, the model's start-up
+at one crossing (ff, -20 C, 1.98 V with high R and C), the refresh write's own VDD budget, and the two later modes.
+The datasheet's table of every row is generated from that run with `make datasheet`.
 
-The drawn core (20,035 um2) and the bias cell (8,694 um2) are DRC clean in the kit's KLayout deck and in Magic's
-rules and match their schematics in LVS. The four planted faults are the flying capacitors at a third, the
-hysteresis switch on the wrong phase, a latch well tied to VSS and a test window one cycle short. The crossings
+The drawn core (26,801 um2) and the bias cell (8,694 um2) are DRC clean in the kit's KLayout deck and in Magic's
+rules and match their schematics in LVS. The five planted faults are the flying capacitors at a third, the
+hysteresis switch on the wrong phase, a latch well tied to VSS, the pull-up plates of the level shifter on the
+wrong input phase and a test window one cycle short. The crossings
 are in `doc/crossings.md`, the test code against load in `doc/testcode_sweep.md`, the review's findings in
 `doc/design_review.rst` and the failures met during design in `doc/design-notes.md`.
 
 ### CI cost
 
-CI must fit a 2-core machine inside 120 minutes, about 200 core-minutes, and it does not yet: the last run took
-about 462 (pending list). The table gives the core-minutes of each bench in that run, as printed by
-`tools/bench_cost.py build/signoff/olaboost build/signoff/hvcore` from the time between each run's deck and the
-end of its log. The run before it, identical but for three top strips in the detector's reference divider in
-place of twelve units, took 334 core-minutes, so the per-run figures vary with what else the machine ran.
+CI must fit a 2-core machine inside 120 minutes, about 200 core-minutes, and it does not yet: the run above took
+12,600 s of user CPU on 8 cores (210 core-minutes), and the build before the refresh write took 12,968 s run the
+same way on the same machine (pending list). The table gives the core-minutes of each bench in the run above, as
+printed by `tools/bench_cost.py build/signoff/olaboost build/signoff/hvcore` from the time between each run's deck
+and the end of its log, with nothing else running on the machine.
 
 | bench | runs | core-minutes |
 |---|---|---|
-| regulation | 46 | 94.1 |
-| testcode | 3 | 77.6 |
-| system | 6 | 50.7 |
-| detector_block | 63 | 45.7 |
-| stress | 3 | 39.7 |
-| supply_low | 18 | 36.7 |
-| model | 3 | 30.3 |
-| refresh_sweep | 26 | 22.4 |
-| system_pnp | 3 | 14.5 |
-| faults | 4 | 10.8 |
-| lsdelay | 32 | 9.9 |
-| pump_block | 3 | 9.2 |
-| power_split | 2 | 6.3 |
-| pump_pnp | 3 | 4.4 |
-| flow | 1 | 4.4 |
-| clkgen_block | 3 | 2.8 |
-| floor_block | 3 | 2.2 |
-| lockout_block | 63 | 1.5 |
-| hold | 6 | 0.9 |
+| regulation | 46 | 50.8 |
+| testcode | 3 | 30.8 |
+| system | 6 | 20.8 |
+| detector_block | 63 | 18.6 |
+| supply_low | 18 | 15.8 |
+| stress | 3 | 15.7 |
+| model | 3 | 12.8 |
+| refresh_sweep | 26 | 12.1 |
+| faults | 5 | 5.9 |
+| system_pnp | 3 | 5.5 |
+| lsdelay | 32 | 5.1 |
+| pump_block | 3 | 3.8 |
+| power_split | 2 | 3.4 |
+| flow | 1 | 2.0 |
+| pump_pnp | 3 | 1.6 |
+| refresh_write | 52 | 1.6 |
+| clkgen_block | 3 | 1.3 |
+| powerup_core | 6 | 1.2 |
+| floor_block | 3 | 1.1 |
+| lockout_block | 63 | 0.8 |
+| hold | 6 | 0.6 |
 | bias | 6 | 0.1 |
 | tmbench | 1 | 0.0 |
 | tmreset | 1 | 0.0 |
-| all simulations | 299 | 464.3 |
+| all simulations | 358 | 211.3 |
 
 ## Using it
 

@@ -285,6 +285,10 @@ The same deck had started at 98 us on the core before the pull-ups, so the divid
 of the solver's path. Every deck with the whole circuit now sets REFL to the divider's ratio for the operating
 point (benches/refdivider.inc, and in power_split), and the run starts at 98.2 us.
 
+**Power split with a slow zero-load cycle.** With the shorter refresh, the zero-load drain from VPP at ss_cold
+fell to about 0.16 uA and the regulation cycle grew to about 48 us, so the power split bench saw only two PENS falls
+by 120 us. It now runs on to 180 us where it must.
+
 **Floor bench from a wrong latch.** floor_block at ff, -20 C, 1.98 V with low R and C came out of its operating point
 with the latch opposite to IN and read 19.5 pC a refresh. It now starts the latch as IN sets it.
 

@@ -57,8 +57,8 @@ XMck3 CLKB CLKN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=
 XMck4 CLKB CLKN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
 
 * refresh pulse delay, the input delay's stages on smaller capacitors
-* The pulsed pull-ups write a wrong latch within 40% of the pulse at every crossing, so the refresh runs
-* about 0.6 of the edge pulse, and the pull-down draws that much less from the floor each period.
+* The pulsed pull-ups write a wrong latch with about 6 ns of the pulse to spare at the slowest crossings, so the
+* refresh runs about 0.6 of the edge pulse, and the pull-down draws that much less from the floor each period.
 XMdc1 DC1 CLKN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMdc2 DC1 CLKN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XCdc1 DC1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -115,6 +115,7 @@ XMpd1 A GA SA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps
 XRpd1 SA VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=9
 XMpd2 B GB SB VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XRpd2 SB VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=9
+
 * pulsed pull-ups on the node that must go high
 * Each pull-down pulse also kicks the gate of a PMOS from VPP onto the other latch node, so a wrong latch is
 * pulled both ways at once. A node already at VPP draws nothing through it and is never lifted above VPP.
@@ -138,8 +139,8 @@ XMua A UA VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=8.4 as=8.4 pd=29.2 
 XMub B UB VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=14 l=0.5 ad=8.4 as=8.4 pd=29.2 ps=29.2
 
 * gate ties to VPP, biased from VDD
-* About 0.5 Mohm with VPP up, so a kick loses under 10% in a pulse and the gate is back at VPP well within the
-* period. Biased from VFLOOR, the ties stayed off at power-up with VDD up and VPP rising: both gates lagged,
+* About 0.5 Mohm with VPP up, so a kick loses under 20% in the longest refresh pulse and the gate is back at VPP
+* well within the period. Biased from VFLOOR, the ties stayed off at power-up with VDD up and VPP rising: both gates lagged,
 * both pull-ups came on, the latch NMOS lifted VFLOOR to within 0.6 V of VPP, and the latch never came right.
 XMta UA VDD VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMtb UB VDD VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.252 as=0.252 pd=2.04 ps=2.04
